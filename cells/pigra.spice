@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* pigra.spice : PIGRA macro top level with estimated wire loads
+* ----------------------------------------------------------------------------
+
+* ---- Macro with its two loop break points brought out ----
+* GA/GP split the pass gate and OUT/FB the divider top. The loop benches open
+* them; pigra below ties each pair.
+.subckt pigra_open VDDA VDDD VSS EN TRIM0 TRIM1 TRIM2 OUT FB GA GP
+
+XLS VDDD VDDA VSS EN TRIM0 TRIM1 TRIM2 ENH ENB T0 T1 T2 pigra_ls
+XCORE FB C1 C2 VB T0 T1 T2 VSS pigra_core
+XAMP VDDA VSS C1 C2 D GA OUT VCAS NB pigra_amp
+XBIAS VDDA VSS D VB NB VCAS ENH ENB C1 C2 pigra_bias
+XSTART VDDA VSS D VB ENH ENB pigra_start
+XPASS VDDA VSS GP OUT ENH ENB pigra_pass
+
+* ---- Estimated wire loads ----
+CWC1 C1 VSS 30f
+CWC2 C2 VSS 30f
+CWVB VB VSS 40f
+CWD D VSS 30f
+CWGA GA VSS 20f
+CWGP GP VSS 30f
+CWOUT OUT VSS 60f
+CWFB FB VSS 30f
+CWCAS VCAS VSS 20f
+CWNB NB VSS 20f
+CWENH ENH VSS 30f
+CWENB ENB VSS 30f
+CWT0 T0 VSS 15f
+CWT1 T1 VSS 15f
+CWT2 T2 VSS 15f
+
+.ends pigra_open
+
+.subckt pigra VDDA VDDD VSS EN TRIM0 TRIM1 TRIM2 OUT
+XO VDDA VDDD VSS EN TRIM0 TRIM1 TRIM2 OUT OUT G G pigra_open
+.ends pigra

@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* pigra_amp.spice : mirror load, second stage and compensation
+* ----------------------------------------------------------------------------
+
+.subckt pigra_amp VDDA VSS C1 C2 D G OUT VCAS NB
+
+* ---- Cascodes ----
+* W/L 4 at 10 uA: Vgs tracks the VCAS follower, so C1 and C2 sit about 0.2 V above VB
+XMC2 D VCAS C2 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMC1 X VCAS C1 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---- Mirror, diode on the Q2 side ----
+* 320 um2 per side for mismatch and flicker; W/L 5 keeps Vsg at 1.12 V, slow and cold
+XMP1 D D VDDA VDDA sg13_hv_pmos w=40u l=8u ng=4 ad=6.8p as=8.5p pd=47.4u ps=54.2u
+XMP2 X D VDDA VDDA sg13_hv_pmos w=40u l=8u ng=4 ad=6.8p as=8.5p pd=47.4u ps=54.2u
+
+* ---- Second stage, 10 uA ----
+* MP3 at the mirror's density, so X rests at D and adds no systematic offset
+XMP3 G X VDDA VDDA sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* 1:1 copy of the NB diode
+XMN3 G NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---- Compensation ----
+* CX sets the gain of the Cm1 loop through the mirror
+XCX VDDA X cap_cmim w=103u l=103u
+* Cm1 into the low-impedance cascode source: the mirror inverts it, so it closes negative feedback
+XCM1 OUT C2 cap_cmim w=73u l=73u
+* Cm2 with Rz across the pass device
+XCM2 G GZ cap_cmim w=100u l=100u
+XRZ GZ OUT VSS rppd w=2u l=15u
+
+.ends pigra_amp
