@@ -55,12 +55,13 @@ R2_UNITS = 11
 def pair_lines():
     lines = ["* ---- Pair: 49 Q1 units at the tile centres, 392 Q2 units around ----",
              "* Separate unit instances, because the kit draws one area mismatch per",
-             "* instance whatever its size. Q2 emitters meet at E2 above R1."]
+             "* instance whatever its size. Q2 emitters meet at E2 above R1. Names",
+             "* give the array position; row and column 0 and 22 are the layout's",
+             "* dummy ring, which is not in this netlist."]
     for row in range(RING):
         for col in range(RING):
             ring = row in (0, RING - 1) or col in (0, RING - 1)
             if ring:
-                lines.append(f"XQD_{row}_{col} VSS VSS VSS VSS npn13G2 Nx=1")
                 continue
             r, c = row - 1, col - 1
             centre = r % TILE == 1 and c % TILE == 1

@@ -10,9 +10,10 @@ XMC2 D VCAS C2 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.6
 XMC1 X VCAS C1 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Mirror, diode on the Q2 side ----
-* 320 um2 per side for mismatch and flicker; W/L 5 keeps Vsg at 1.12 V, slow and cold
-XMP1 D D VDDA VDDA sg13_hv_pmos w=40u l=8u ng=4 ad=6.8p as=8.5p pd=47.4u ps=54.2u
-XMP2 X D VDDA VDDA sg13_hv_pmos w=40u l=8u ng=4 ad=6.8p as=8.5p pd=47.4u ps=54.2u
+* W/L 5 keeps Vsg near 1.1 V, slow and cold. 80 um2 a side: larger gates put
+* the D pole inside the Cm1 loop's crossover and it peaks.
+XMP1 D D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
+XMP2 X D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
 
 * ---- Second stage, 10 uA ----
 * MP3 at the mirror's density, so X rests at D and adds no systematic offset
@@ -21,12 +22,10 @@ XMP3 G X VDDA VDDA sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.
 XMN3 G NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Compensation ----
-* CX sets the gain of the Cm1 loop through the mirror
+* CX 16 pF sets the gain of the Cm1 loop through the mirror
 XCX VDDA X cap_cmim w=103u l=103u
-* Cm1 into the low-impedance cascode source: the mirror inverts it, so it closes negative feedback
-XCM1 OUT C2 cap_cmim w=73u l=73u
-* Cm2 with Rz across the pass device
-XCM2 G GZ cap_cmim w=100u l=100u
-XRZ GZ OUT VSS rppd w=2u l=15u
+* Cm1 24 pF into the low-impedance cascode source, where the mirror inverts it
+* into negative feedback. It sets the outer crossover near 100 kHz.
+XCM1 OUT C2 cap_cmim w=126u l=126u
 
 .ends pigra_amp

@@ -6,16 +6,21 @@
 
 * ---- Sink bias from the mirror ----
 * same device as MP1: copies the pair's 10 uA
-XMPB NB D VDDA VDDA sg13_hv_pmos w=40u l=8u ng=4 ad=6.8p as=8.5p pd=47.4u ps=54.2u
+XMPB NB D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
 XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Cascode gate follows VB ----
-* quarter of MP1: 2.5 uA into the follower
-XMPC VCAS D VDDA VDDA sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* The follower's current must not come from the mirror: with the mirror off,
+* VCAS would sink, the cascodes starve and the saturated pair pulls VB down
+* into a second stable state. Long L gives about 2.5 uA from VDDA while enabled.
+XMPC VCAS ENB VDDA VDDA sg13_hv_pmos w=1u l=30u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * PMOS follower at the cascodes' density. Its Vsg matches Vgs(MC) less the
 * cascodes' body effect, and ROFF adds 0.2 V, so C1 and C2 sit above VB.
 XROFF1 VCAS RF1 VSS rppd w=1u l=170u
 XROFF2 RF1 FS VSS rppd w=1u l=170u
+* 5 pF with ROFF: a pole near 180 kHz. Without it VB reaches OUT through the
+* cascodes and Cm1 with the wrong sign, and the gain margin stays near 5 dB.
+XCCAS VCAS VSS cap_cmim w=58u l=58u
 XMPF VSS VB FS FS sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * ---- Matched cascode bleeds ----

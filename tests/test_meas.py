@@ -485,7 +485,50 @@ def test_command_tempco_garbled(tmp_path, text):
 
 def test_command_unknown_bench(tmp_path):
     assert_fails(run("nokit", tmp_path))
-    assert_fails(run("tempco", tmp_path, extra=["tempco"]))
+    assert_fails(run("tempco", tmp_path, extra=["nokit"]))
+
+
+# ==============================================================================
+# Regulation
+# ==============================================================================
+
+@pytest.mark.parametrize("volts, worst", [
+    ((1.5015, 1.5000, 1.4970), -0.2),
+    ((1.4970, 1.5000, 1.5015), -0.2),
+    ((1.5030, 1.5000, 1.4985), 0.2),
+    ((1.4985, 1.5000, 1.5030), 0.2),
+])
+def test_command_regulation(tmp_path, volts, worst):
+    write_table(tmp_path / "regulation.dat", ["load", "vout"], [(100e-6, 1e-3, 5e-3), volts])
+    values = figures(run("regulation", tmp_path))
+    assert values["vout_err_pct"] == pytest.approx(worst, abs=1e-6)
+    assert values["vout_err_100u_pct"] == pytest.approx((volts[0] - 1.5) / 1.5 * 100, abs=1e-6)
+    assert values["vout_err_5000u_pct"] == pytest.approx((volts[2] - 1.5) / 1.5 * 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    " load vout\n",
+    " load vout\n 1e-4 1.5\n",
+    " load vout\n 1e-4 1.5\n 1e-3 x\n",
+    " load vout\n 0 1.5\n 1e-3 1.5\n",
+    " load vout\n 1e-4 1.5 1.5\n 1e-3 1.5 1.5\n",
+])
+def test_command_regulation_garbled(tmp_path, text):
+    if text is not None:
+        (tmp_path / "regulation.dat").write_text(text)
+    assert_fails(run("regulation", tmp_path))
+
+
+def test_command_two_benches(tmp_path):
+    write_table(tmp_path / "regulation.dat", ["load", "vout"], [(1e-4, 5e-3), (1.5015, 1.5)])
+    write_table(tmp_path / "tempco.dat", ["temp", "vout"], [(-20, 27, 85), (1.5, 1.5015, 1.5)])
+    values = figures(run("regulation", tmp_path, extra=["tempco"]))
+    assert values["vout_err_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert values["tc_ppm"] == pytest.approx(0.0015 / 1.5015 / 105 * 1e6, rel=1e-6)
+    (tmp_path / "tempco.dat").unlink()
+    assert_fails(run("regulation", tmp_path, extra=["tempco"]))
 
 
 @pytest.mark.parametrize("sizes", [(1.0, -2.0), (-2.0, 1.0), (-0.5, 1.0), (1.0, -0.5)])

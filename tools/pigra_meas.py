@@ -12,12 +12,13 @@ import re
 import sys
 from bisect import bisect_left
 
-NUMBER     = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-CASE       = re.compile(r"[a-z0-9_]+")
-LOOP_FILE  = re.compile(r"loop_([a-z0-9]+)_([a-z0-9]+)\.dat")
-NO_LOAD    = re.compile(r"0+[a-z]*")
-LEVEL      = 0.5
-FLAT_LIMIT = 1e-12
+NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NOMINAL_OUT = 1.5
+CASE        = re.compile(r"[a-z0-9_]+")
+LOOP_FILE   = re.compile(r"loop_([a-z0-9]+)_([a-z0-9]+)\.dat")
+NO_LOAD     = re.compile(r"0+[a-z]*")
+LEVEL       = 0.5
+FLAT_LIMIT  = 1e-12
 
 
 # ==============================================================================
@@ -333,7 +334,25 @@ def bench_loop(directory):
     return figures
 
 
+def bench_regulation(directory):
+    path = os.path.join(directory, "regulation.dat")
+    loads, volts = read_columns(path, 2)
+    check_values(loads)
+    check_values(volts)
+    if len(loads) < 2:
+        raise ValueError(f"{path}: fewer than 2 loads")
+
+    figures = []
+    for load, volt in zip(loads, volts):
+        if load <= 0:
+            raise ValueError(f"{path}: load {load} is not positive")
+        figures.append((f"vout_err_{load * 1e6:.0f}u_pct", (volt - NOMINAL_OUT) / NOMINAL_OUT * 100))
+    figures.append(("vout_err_pct", worst_signed(value for _, value in figures)))
+    return figures
+
+
 BENCHES = {
+    "regulation": bench_regulation,
     "tempco":   bench_tempco,
     "startup":  bench_startup,
     "loadstep": bench_loadstep,
@@ -346,10 +365,11 @@ BENCHES = {
 # ==============================================================================
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[1] not in BENCHES:
-        print(f"usage: pigra_meas.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    benches = arguments[1:]
+    if not benches or any(bench not in BENCHES for bench in benches):
+        print(f"usage: pigra_meas.py {{{'|'.join(BENCHES)}}} ...", file=sys.stderr)
         return 2
-    bench = arguments[1]
+    bench = " ".join(benches)
 
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
@@ -361,7 +381,7 @@ def main(arguments):
 
     # Every figure is measured before any is printed, to avoid a partial result on failure.
     try:
-        figures = BENCHES[bench](directory)
+        figures = [figure for name in benches for figure in BENCHES[name](directory)]
     except (OSError, ValueError) as error:
         print(f"pigra_meas {bench}: {error}", file=sys.stderr)
         return 1

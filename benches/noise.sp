@@ -1,0 +1,20 @@
+PIGRA noise: output noise from 10 Hz to 100 kHz at 1 mA
+* ----------------------------------------------------------------------------
+* noise.sp : integrated output noise
+* ----------------------------------------------------------------------------
+* The default solver stays on: KLU breaks the noise analysis.
+.include benches/harness.inc
+
+.control
+set vce_run = 0
+source benches/lib/trim_search.ctl
+
+op
+source benches/lib/vce.ctl
+noise v(out) vsup dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+echo "vce_max_v = $vce_run"
+.endc
+.end

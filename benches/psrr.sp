@@ -1,0 +1,25 @@
+PIGRA PSRR: supply rejection at 5 mA
+* ----------------------------------------------------------------------------
+* psrr.sp : supply rejection at 1 kHz and 100 kHz
+* ----------------------------------------------------------------------------
+.include benches/harness.inc
+
+.control
+set vce_run = 0
+source benches/lib/trim_search.ctl
+
+alterparam iload = 5m
+alterparam sup_ac = 1
+reset
+op
+source benches/lib/vce.ctl
+ac dec 20 10 10meg
+meas ac gain_1k find vdb(out) at=1k
+meas ac gain_100k find vdb(out) at=100k
+let psrr_1k = -gain_1k
+let psrr_100k = -gain_100k
+echo "psrr_1k_db = $&psrr_1k"
+echo "psrr_100k_db = $&psrr_100k"
+echo "vce_max_v = $vce_run"
+.endc
+.end

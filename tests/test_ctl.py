@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------------
+# test_ctl.py : known answers for the benches' ngspice scripts
+# ----------------------------------------------------------------------------
+import cmath
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import pigra_meas  # noqa: E402
+
+
+def ngspice(deck, directory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    copy = directory / "benches" / "lib"
+    copy.mkdir(parents=True)
+    for script in (ROOT / "benches" / "lib").glob("*.ctl"):
+        shutil.copy(script, copy)
+    shutil.copy(deck, directory / deck.name)
+    return subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                          capture_output=True, text=True, timeout=60)
+
+
+def value(output, name):
+    match = re.search(rf"^{name} = (\S+)", output, re.MULTILINE)
+    assert match, f"{name} missing from:\n{output}"
+    return float(match.group(1))
+
+
+# ==============================================================================
+# Trim search
+# ==============================================================================
+
+@pytest.mark.parametrize("offset, slope, best", [
+    (1.4830, 0.0045, 4),
+    (1.5170, -0.0045, 4),
+    (1.4700, 0.0045, 7),
+    (1.5040, 0.0045, 0),
+    (1.4920, 0.0045, 2),
+])
+def test_trim_search_known(tmp_path, offset, slope, best):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "trim_known.sp").read_text()
+    text = text.replace(".param offset = 1.4830", f".param offset = {offset}")
+    text = text.replace(".param slope = 0.0045", f".param slope = {slope}")
+    case = tmp_path / "trim_known.sp"
+    case.write_text(text)
+    result = ngspice(case, deck)
+    assert value(result.stdout, "picked") == best
+    expected = offset + slope * best + 0.001 * (85 - 27) + 0.01
+    assert value(result.stdout, "vout_after") == pytest.approx(expected, abs=1e-6)
+    assert value(result.stdout, "vce_after") == pytest.approx(0.6, abs=1e-6)
+
+
+def test_trim_search_missing_output(tmp_path):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "trim_known.sp").read_text().replace("BOUT out 0", "BOUT other 0")
+    text = text.replace("ROUT out 0", "ROUT other 0")
+    case = tmp_path / "trim_known.sp"
+    case.write_text(text)
+    result = ngspice(case, deck)
+    assert result.returncode != 0
+    assert "picked = " not in result.stdout
+    assert "Error: trim_search" in result.stdout
+
+
+# ==============================================================================
+# Loop probe
+# ==============================================================================
+
+def analytic(frequency):
+    s = 2j * math.pi * frequency
+    w1 = 1 / (1e3 * 1e-6)
+    w2 = (10e3 + 10e3) / (10e3 * 10e3 * 10e-12)
+    return 1000 * 0.5 / ((1 + s / w1) * (1 + s / w2))
+
+
+def test_loop_probe_known(tmp_path):
+    result = ngspice(CASES / "loop_known.sp", tmp_path)
+    path = tmp_path / "loop_x_0u.dat"
+    assert path.exists(), result.stdout + result.stderr
+    freqs, real, imaginary = pigra_meas.read_columns(str(path), 3)
+    for frequency, x, y in zip(freqs, real, imaginary):
+        expected = analytic(frequency)
+        assert abs(complex(x, y) - expected) <= 1e-3 * abs(expected) + 1e-9
+
+    margins = pigra_meas.loop_margins(freqs, [complex(x, y) for x, y in zip(real, imaginary)])
+    w1 = 1 / (1e3 * 1e-6)
+    w2 = (10e3 + 10e3) / (10e3 * 10e3 * 10e-12)
+    crossing = next(f for f in (10 ** (k / 1000) for k in range(1000, 9000))
+                    if abs(analytic(f)) < 1)
+    phase = -math.degrees(math.atan(2 * math.pi * crossing / w1) + math.atan(2 * math.pi * crossing / w2))
+    assert margins["pm_deg"] == pytest.approx(180 + phase, abs=1.0)
