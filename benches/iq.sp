@@ -14,7 +14,7 @@ save v(out) v(xdut.xo.c1) v(xdut.xo.c2) v(xdut.xo.xcore.e) v(xdut.xo.xcore.e2) v
 alterparam en_step = 1
 alterparam iload = 0
 reset
-tran 50n 100u
+tran 20n 100u
 source benches/lib/vce.ctl
 let supply = -vsup#branch - vlogic#branch
 meas tran iq_off avg supply from=1u to=4.5u
@@ -27,7 +27,7 @@ echo "iq_off_ua = $&iq_off_ua"
 * ---- Without VDDD ----
 alterparam vddd_on = 0
 reset
-tran 50n 40u
+tran 20n 40u
 source benches/lib/vce.ctl
 let supply = -vsup#branch - vlogic#branch
 meas tran iq_nolog avg supply from=20u to=40u

@@ -25,7 +25,7 @@ RLOAD out 0 {rload}
 
 * ---- Load step, 0.1 to 5 mA ----
 * a kit switch and resistor add 4.8 mA to the 0.1 mA load
-VSTEP stepg 0 pwl(0 0 20u 0 20.1u 3.3 60u 3.3 60.1u 0)
+VSTEP stepg 0 pwl(0 0 10u 0 10.1u 3.3 35u 3.3 35.1u 0)
 RSTEP out out_step 290
 XSTEP out_step stepg 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 ad=17p as=18.7p pd=113.4u ps=124.7u
 
@@ -68,7 +68,7 @@ end
 * ---- Load step ----
 alterparam iload = 100u
 reset
-tran 20n 100u
+tran 20n 60u
 source benches/lib/vce.ctl
 let stepn = v(stepg) / 3.3
 wrdata loadstep.dat v(out) stepn

@@ -10,10 +10,12 @@ XMPB NB D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21
 XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Cascode gate follows VB ----
-* The follower's current must not come from the mirror: with the mirror off,
-* VCAS would sink, the cascodes starve and the saturated pair pulls VB down
-* into a second stable state. Long L gives about 2.5 uA from VDDA while enabled.
-XMPC VCAS ENB VDDA VDDA sg13_hv_pmos w=1u l=30u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* quarter of MP1: 2.5 uA that does not move with VDDA
+XMPC VCAS D VDDA VDDA sg13_hv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* The keeper holds VCAS up when the mirror is off. Without it the cascodes
+* starve and the saturated pair pulls VB down into a second stable state. It
+* follows VDDA, so it is kept near 0.3 uA, a tenth of the follower's current.
+XMPK VCAS ENB VDDA VDDA sg13_hv_pmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * PMOS follower at the cascodes' density. Its Vsg matches Vgs(MC) less the
 * cascodes' body effect, and ROFF adds 0.2 V, so C1 and C2 sit above VB.
 XROFF1 VCAS RF1 VSS rppd w=1u l=170u

@@ -1,0 +1,123 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : PIGRA design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+==========================
+PIGRA design review record
+==========================
+
+1. Scope
+========
+
+The plan of PIGRA was reviewed before any circuit was drawn, by hand calculation
+from the specification, the plan and the kit's model cards. A second reading of
+the plan added one case on the loop bench. The table in section 2 keeps each
+finding with its failing case, its severity, the fix or the reason for none, and
+the bench or run of this project that covers it. The fixes ease no limit of the
+PIGRA specification.
+
+Severity is given as blocking (a row of the specification fails), eroding (a
+margin falls short of its target) or caveat (a figure rests on an assumption that
+is stated, not removed).
+
+2. Findings
+===========
+
+The findings are listed below in the order of the review. Benches are those of
+signoff/pigra.toml and run at every corner unless the row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Typical, 27 C: with 2 R2/R1 = 10.4 the kit's npn13G2 puts VB at 1.19 V
+       rising 0.5 mV/K, a box tempco near 430 ppm/C.
+     - Blocking
+     - VB is placed at the kit's zero-tempco point. A core sweep with an ideal
+       balancing loop gave VB = 1.038 V and 11 ppm/C over -20 to 85 C with R2
+       of 80 um of 1 um rppd. The core uses R1 of 3 and R2 of 11 unit
+       resistors, RT/RB of 25/56 units.
+     - tempco bench (tc_ppm); trim bench, 30 samples (vout_err_pct)
+   * - 2
+     - Any corner, EN rising: VCAS from VSS is up before the pair conducts and
+       Cm1 couples OUT into C2, so Vce of Q2 reaches 1.5 to 2.1 V.
+     - Blocking
+     - VCAS comes from a PMOS follower on VB with ROFF, so C1 and C2 sit about
+       0.2 V above VB in every state. Matched 0.5 uA bleeds hold both cascode
+       sources. The follower's current is independent of the mirror (design
+       note 3).
+     - startup bench (vce_max_v at -20 and 85 C); every bench prints vce_max_v
+   * - 3
+     - 27 C, 0.1 to 5 mA, Cm1 2 pF, Cm2 7 pF: the mirror pole at D and the C2
+       pole lie inside the Cm1 loop, which oscillates near 4 to 6 MHz.
+     - Blocking
+     - CX of 16 pF from X to VDDA, a smaller mirror (80 um2 a side) to move the
+       D pole up, and capacitors chosen from simulated loop gains at two breaks
+       (design note 5). The small-signal sizing model of the plan was not
+       written.
+     - loop bench (pm_deg, gm_db, pm_noload_deg, ring_ratio)
+   * - 4
+     - The loop gain broken at VB shows about 110 degrees of margin for the
+       oscillating circuit of finding 3.
+     - Blocking
+     - The loop is broken at the pass gate, the gain margin is printed, and a
+       0.1 to 5 mA load step prints its ring-down. Cm2 is placed after the gate
+       break so that no loop bypasses it (design note 4).
+     - loop bench; tests/test_ctl.py checks the probe on a known loop
+   * - 5
+     - No load: MPASS carries only the divider's current, its gm falls to 0.3 to
+       0.6 mS and the output pole drops below the unity-gain frequency.
+     - Blocking
+     - A 60 uA bleed of 25 kOhm rppd in pigra_pass. The no-load margin is an
+       own row.
+     - loop bench (pm_noload_deg); iq bench (iq_ua)
+   * - 6
+     - ss, 85 C, 3.0 V, 5 mA: the pass device's drive falls to 0.56 of its cold
+       value and MN3 leaves saturation.
+     - Blocking
+     - MPASS is 200 um / 0.45 um, about 1.6 V of Vsg at 5 mA slow and hot, which
+       leaves G more than 1 V above MN3's limit.
+     - regulation and psrr benches at -20 and 85 C at every corner; make
+       crossings (fast and hot at 3.0 V)
+   * - 7
+     - 441 bases put about 1.5 pF on VB behind 32 kOhm, a pole near 3.3 MHz.
+     - Eroding
+     - CF of 3.46 pF across RT makes a compensated divider.
+     - loop bench, divider break
+   * - 8
+     - The model's trim step is constant while the trim acts on the PTAT term:
+       1.4 to 3.5 mV of error at the temperature ends.
+     - Blocking
+     - Not built yet. The model's trim term must be S (code - 4) (T + 273.15) /
+       300.15, compared at codes 0, 7 and the searched code.
+     - signoff/pending (model)
+   * - 9
+     - VDDA 3.3 V with VDDD at 0 V: a latch shifter can power up on and the trim
+       gates select the longest R2.
+     - Eroding
+     - pigra_ls resolves to off without VDDD; its latch has a bleeder that only
+       a driven input can overcome.
+     - iq bench (iq_novddd_ua, vout_novddd_max_v)
+   * - 10
+     - 25 nA in each Q2 unit and 0.2 uA in each Q1 unit put Vbe at 0.5 to 0.64 V,
+       below the 0.65 to 0.96 V over which the kit fitted its npn13G2 model.
+     - Caveat
+     - None. The unit count follows from the kit's per-instance mismatch. The
+       datasheet states that the tempco is an extrapolation of the model.
+     - README, section 5
+   * - 11
+     - The phase margin taken at the pass gate with Cm2's local loop closed
+       through the break: the gate break passes while the divider loop has
+       about 12 degrees, and the ring-down has no limit.
+     - Blocking
+     - The loop bench also breaks between OUT and the top of RT and CF, with Cm1
+       and Cm2 connected, and pm_deg is the lower of the two. The first cut
+       showed this case: 16 to 21 degrees at the divider break. The ring-down
+       has an own limit of 0.3.
+     - loop bench (pm_deg, load_step_ringdown)
