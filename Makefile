@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pigra.toml
 BENCHES := trim tempco regulation noise psrr loop startup iq
 
-.PHONY: all netlists check-netlists test typical signoff crossings ci clean
+.PHONY: all netlists check-netlists test typical signoff crossings plots ci clean
 
 all: netlists
 
@@ -28,6 +28,7 @@ build:
 
 # ---- Own tests ----
 test: check-netlists
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q "pytest==9.2.0"
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # ---- Benches at the typical corner, with their table ----
@@ -55,3 +56,7 @@ ci: test signoff
 
 clean:
 	rm -rf build
+
+# ---- Datasheet figures from the last sign-off run ----
+plots:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/pigra/spec doc

@@ -57,7 +57,9 @@ def pair_lines():
              "* Separate unit instances, because the kit draws one area mismatch per",
              "* instance whatever its size. Q2 emitters meet at E2 above R1. Names",
              "* give the array position; row and column 0 and 22 are the layout's",
-             "* dummy ring, which is not in this netlist."]
+             "* dummy ring, which is not in this netlist.",
+             "* Self-heating is off: a unit dissipates under 0.2 uW, a rise of about",
+             "* 2 mK, and its thermal node stalls the operating point for minutes."]
     for row in range(RING):
         for col in range(RING):
             ring = row in (0, RING - 1) or col in (0, RING - 1)
@@ -66,9 +68,9 @@ def pair_lines():
             r, c = row - 1, col - 1
             centre = r % TILE == 1 and c % TILE == 1
             if centre:
-                lines.append(f"XQ1_{row}_{col} C1 VB E VSS npn13G2 Nx=1")
+                lines.append(f"XQ1_{row}_{col} C1 VB E VSS npn13G2 Nx=1 selft=0")
             else:
-                lines.append(f"XQ2_{row}_{col} C2 VB E2 VSS npn13G2 Nx=1")
+                lines.append(f"XQ2_{row}_{col} C2 VB E2 VSS npn13G2 Nx=1 selft=0")
     return lines
 
 
