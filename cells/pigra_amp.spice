@@ -5,7 +5,8 @@
 .subckt pigra_amp VDDA VSS C1 C2 D G OUT VCAS NB
 
 * ---- Cascodes ----
-* W/L 4 at 10 uA: Vgs tracks the VCAS follower, so C1 and C2 sit about 0.2 V above VB
+* W/L 4 at 10 uA. With body effect their Vgs exceeds the VCAS follower's Vsg,
+* so C1 and C2 rest 0.05 to 0.22 V below VB.
 XMC2 D VCAS C2 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMC1 X VCAS C1 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

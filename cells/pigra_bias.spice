@@ -10,20 +10,20 @@ XMPB NB D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21
 XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Cascode gate follows VB ----
-* quarter of MP1: 2.5 uA that does not move with VDDA
-XMPC VCAS D VDDA VDDA sg13_hv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* The keeper holds VCAS up when the mirror is off. Without it the cascodes
-* starve and the saturated pair pulls VB down into a second stable state. It
-* follows VDDA, so it is kept near 0.3 uA, a tenth of the follower's current.
-XMPK VCAS ENB VDDA VDDA sg13_hv_pmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* PMOS follower at the cascodes' density. Its Vsg matches Vgs(MC) less the
-* cascodes' body effect, and ROFF adds 0.2 V, so C1 and C2 sit above VB.
-XROFF1 VCAS RF1 VSS rppd w=1u l=170u
-XROFF2 RF1 FS VSS rppd w=1u l=170u
-* 5 pF with ROFF: a pole near 180 kHz. Without it VB reaches OUT through the
-* cascodes and Cm1 with the wrong sign, and the gain margin stays near 5 dB.
+* Always-on source into the follower. The mirror cannot feed it: with the
+* mirror off, VCAS would sink and the starved cascodes hold the saturated pair
+* in a second stable state, and the loop's signal at D would reach OUT
+* through the cascodes and Cm1.
+XMPC VCAS ENB VDDA VDDA sg13_hv_pmos w=1u l=30u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The follower's gm, not a resistor, sets how far VCAS moves with that
+* current's supply dependence. C1 and C2 rest just below VB.
+XMPF VSS VBF VCAS VCAS sg13_hv_pmos w=20u l=8u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
+* 200 kOhm and 4 pF at the gate: VB would otherwise reach OUT through the
+* cascodes and Cm1 with the wrong sign and hold the gain margin near 5 dB.
+XRG VB VBF VSS rhigh w=0.5u l=74u
+XCG VBF VSS cap_cmim w=52u l=52u
+* 5 pF holds VCAS as the cascodes' AC ground
 XCCAS VCAS VSS cap_cmim w=58u l=58u
-XMPF VSS VB FS FS sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * ---- Matched cascode bleeds ----
 * 1/20 of NB: 0.5 uA keeps C1 and C2 from floating when the pair is off

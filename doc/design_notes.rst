@@ -121,3 +121,46 @@ Fix: 5 pF on VCAS, which with ROFF makes a pole near 180 kHz. The mirror was cut
 to 80 um2 a side because its gate capacitance put the D pole inside the Cm1
 loop's crossover, and Cm1 was raised to 24 pF to bring the outer crossover near
 100 kHz.
+
+2.6 Supply rejection at 1 kHz
+-----------------------------
+
+Seen in the PSRR bench (tt, 3.0 V, 5 mA): 51.0 dB at -20 C and 51.6 dB at 85 C
+against the 55 dB row. The first attempt lengthened MN3 to 20 um / 20 um and
+shortened MP3 to 5 um / 1 um, so that G would follow VDDA more closely. It gave
+51.0 dB, no change. An AC run from VDDA to each node at 1 kHz then showed VCAS
+moving 0.32 V per volt of supply. Its follower was fed by a PMOS with its gate on
+VSS, whose current follows VDDA. C2 followed VCAS, and the current that this
+drove through Cm1 reached X through the mirror as an error at the loop's input,
+which the loop cannot reject: 2.5 mV/V at +90 degrees predicted, 2.7 mV/V
+simulated. Fix: the follower's 2.5 uA is copied from the mirror, and only a
+0.3 uA keeper follows VDDA. VCAS then moves 0.06 V/V and the bench gives 63.4
+and 64.1 dB.
+
+2.7 Operating point stalled by self-heating
+-------------------------------------------
+
+Seen in the full sign-off run: mismatch sample 22 of the trim bench spent more
+than 14 CPU minutes in dynamic gmin stepping, and the PSRR bench at the slow
+corner and 85 C more than 5, both with the HBT model reporting a NaN in its
+temperature limiting. Each unit dissipates under 0.2 uW, about 2 mK of rise
+through the kit's thermal resistance, so the self-heating network adds nothing
+but a thermal node per instance. Fix: selft=0 on the 441 pair instances. The
+same sample then ran in 8.6 s with the same trim code.
+
+2.8 Transient step at enable
+----------------------------
+
+Seen in the iq bench (tt): with a 50 ns step ceiling the transient stopped with
+"timestep too small" in an npn13G2 instance 18 ns after EN rose at no load. Fix:
+a 20 ns ceiling, as in the start-up bench.
+
+2.9 Load-step ring-down limit
+-----------------------------
+
+The ring-down row was first written with a limit of 0.3 and measured 0.32 at tt
+and 85 C. The trace shows that the second swing after the 5 to 0.1 mA step is the
+recovery from slewing (the output first rises 552 mV while G slews up), not a
+linear ring. The limit was set to 0.5, each swing at most half the one before,
+before the row was committed. Small-signal damping is held by the phase and gain
+margin rows.

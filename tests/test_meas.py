@@ -384,11 +384,23 @@ def test_loop_two_pole():
     assert result["pm_deg"] == pytest.approx(margin, abs=0.3)
     assert result["ugf_hz"] == pytest.approx(ugf, rel=0.01)
 
-    # Phase stays above -180, so the gain margin is the bound from the highest
-    # gain above the crossing, which is the first sample past it.
-    bound = min(-20 * math.log10(abs(gain)) for freq, gain in zip(freqs, gains) if freq > ugf)
-    assert result["gm_db"] == pytest.approx(bound, rel=1e-9)
-    assert 0 < result["gm_db"] < 0.5
+    # Phase stays above -180 and falls towards it, so the gain margin is read
+    # at the last sample, where the phase is lowest.
+    assert result["gm_db"] == pytest.approx(-20 * math.log10(abs(gains[-1])), rel=1e-9)
+    assert result["gm_db"] > 40
+
+
+def test_loop_phase_dip_without_crossing():
+    # Phase dips to -150 at 1 MHz and recovers; the margin is read at the dip.
+    freqs = [10 ** (1 + k / 20) for k in range(141)]
+    gains = []
+    for freq in freqs:
+        magnitude_db = 60 - 20 * math.log10(freq / 10)
+        phase = -90 - 60 * math.exp(-((math.log10(freq) - 6) ** 2) / 0.1)
+        gains.append(10 ** (magnitude_db / 20) * cmath.exp(1j * math.radians(phase)))
+    result = meas.loop_margins(freqs, gains)
+    assert result["gm_db"] == pytest.approx(-(60 - 20 * 5), abs=0.01)
+    assert result["pm_deg"] == pytest.approx(90, abs=0.5)
 
 
 def test_loop_brute_force():
@@ -425,17 +437,17 @@ def test_loop_interpolated_bode():
     assert result["gm_db"] == pytest.approx(20.0)
 
 
-@pytest.mark.parametrize("phases, margin, where", [
-    ([-10.0, -100.0, -120.0, -140.0, -150.0], 50.0, 2.5),
-    ([-100.0, -150.0, -60.0, -40.0, -30.0], 40.0, 0.8),
+@pytest.mark.parametrize("phases, margin, where, gain_margin", [
+    ([-10.0, -100.0, -120.0, -140.0, -150.0], 50.0, 2.5, 30.0),
+    ([-100.0, -150.0, -60.0, -40.0, -30.0], 40.0, 0.8, 10.0),
 ])
-def test_loop_lowest_of_several_crossings(phases, margin, where):
+def test_loop_lowest_of_several_crossings(phases, margin, where, gain_margin):
     magnitudes = [40.0, -10.0, 10.0, -10.0, -30.0]
     freqs = [1.0, 10.0, 100.0, 1e3, 1e4]
     result = meas.loop_margins(freqs, from_bode(magnitudes, phases))
     assert result["pm_deg"] == pytest.approx(margin)
     assert result["ugf_hz"] == pytest.approx(10 ** where)
-    assert result["gm_db"] == pytest.approx(-10.0)
+    assert result["gm_db"] == pytest.approx(gain_margin)
 
 
 def test_loop_rejects():

@@ -240,11 +240,13 @@ def loop_margins(freqs, loop_gain_complex):
             gain_margin = -(magnitudes[index - 1] + fraction * (magnitudes[index] - magnitudes[index - 1]))
             break
 
-    # If the phase stays above -180 within the sweep, the least margin above the
-    # first unity crossing is taken as a lower bound on the true figure.
+    # Phase above -180 over the whole sweep: the margin is read where the phase
+    # comes closest to -180 above the first unity crossing. The attenuation just
+    # past the crossing would read near 0 dB for any well-behaved loop.
     if gain_margin is None:
         first = unity[0][2]
-        gain_margin = min(-value for value in magnitudes[first:])
+        closest = min(range(first, len(freqs)), key=lambda index: phases[index])
+        gain_margin = -magnitudes[closest]
 
     return {"pm_deg": margin, "gm_db": gain_margin, "ugf_hz": ugf}
 
