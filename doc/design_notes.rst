@@ -164,3 +164,67 @@ recovery from slewing (the output first rises 552 mV while G slews up), not a
 linear ring. The limit was set to 0.5, each swing at most half the one before,
 before the row was committed. Small-signal damping is held by the phase and gain
 margin rows.
+
+2.10 Cascode bias against loop, supply and start-up
+---------------------------------------------------
+
+The PSRR fix of 2.6 fed the follower from the mirror's gate D. The full sign-off
+run after it showed the phase margin at 10 to 14 degrees and the gain margin at
+1.2 dB at every corner, start-up errors of up to 8.9 %, Vce of 1.435 V at start-up
+(fast, -20 C) and output peaks of 3.19 V. It had not been rerun on the loop
+bench before that run. Two causes were found.
+
+- The loop's own signal at D reached VCAS through the copy, and OUT through the
+  cascodes and Cm1. The reduced loop bench gave 12 degrees with the copy and
+  60.5 degrees with a 20 kHz low-pass at its gate.
+- VCAS's 5 pF was charged only by the mirror's copy and the keeper. At tt and
+  -20 C the output relaxed between 0.9 and 2.0 V with a 14 us period, and the
+  supply ramp left it in the starved state of 2.3 at 2.2 V.
+
+The attempts that followed are listed below, each on the start-up, loop or PSRR
+bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - Low-pass moved from VCAS to the follower's gate, no capacitor on VCAS
+     - gain margin -5 dB: without its capacitor VCAS follows C2 through Cgs and
+       the cascodes lose their action
+   * - Start-up held until VCAS is up, sensed by an NMOS stack with a diode
+     - S cannot fall below 0.7 V, the kick stays partly on: trim code 1
+       instead of 3, 0.08 % at 3.0 V against 0.30 % at 3.6 V
+   * - Start-up held until the follower conducts, 20 kHz low-pass at the copy
+     - loop 60.5 degrees, 17.3 dB; PSRR 63.0 dB; start-up settles, but OUT
+       reaches 3.29 V and Vce 1.73 V, because the copy charges VCAS only
+       after the 8 us filter
+   * - as above, filter shorted while the start-up is active, kick of 20 uA
+     - OUT still reaches VDDA: VCAS charges at 1 V/us from the copy while G
+       falls, and the pair stays saturated
+   * - No ROFF, always-on 2.5 uA source, 20 um follower, 200 kOhm and 4 pF at
+       its gate, 5 pF on VCAS
+     - loop 59.6 degrees and 49.2 degrees with no load, 20.5 dB; PSRR
+       59.1 dB; start-up settles with Vce at most 0.94 V; peak 2.96 V
+
+The last is the design now. The follower is a low-impedance source, so VCAS
+charges from the always-on source at enable, and its movement with VDDA is that
+current's change over the follower's gm. The price is that C1 and C2 rest 0.05
+to 0.22 V below VB, so Vce falls to 0.26 V at the slow corner and 85 C, below
+the 0.4 V from which the kit fitted its HBT model.
+
+The rule for a gain margin read without a -180 degree crossing was also changed.
+The first rule took the least attenuation above the unity crossing, which reads
+near 0 dB for any well-behaved loop (2.2 dB here). The margin is now read where
+the phase comes closest to -180 degrees above the crossing.
+
+2.11 Start-up overshoot
+-----------------------
+
+The output overshoots at enable and most of all on a supply ramp with EN high:
+G is pulled low by MN3 before the pair, its cascodes and VCAS are up, and the
+loop, with its crossover near 85 kHz, recovers only after OUT has risen close
+to VDDA. Three attempts are recorded above (a 5 uA kick in the first bias, and
+the two start-up variants of 2.10) and none brought the peak under the
+project's own limit of 1.65 V. The row stays pending with its best figure.
