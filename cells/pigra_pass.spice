@@ -11,9 +11,10 @@ XMPASS OUT G VDDA VDDA sg13_hv_pmos w=200u l=0.45u ng=20 ad=34p as=37.4p pd=226.
 * ---- Miller compensation across the pass device ----
 * Cm2 sits here, after the gate break of the loop bench, so its local loop
 * stays on the pass side and no loop bypasses the break.
-* 7 pF splits the G and OUT poles; Rz 4 kOhm puts its zero in the left half plane
+* 7 pF splits the G and OUT poles. Rz of 6 kOhm puts its zero in the left half
+* plane low enough to hold 45 degrees with no load, fast and hot.
 XCM2 G GZ cap_cmim w=68u l=68u
-XRZ GZ OUT VSS rppd w=2u l=30u
+XRZ GZ OUT VSS rppd w=2u l=45u
 
 * ---- Minimum-load bleed ----
 * 60 uA at 1.5 V holds gm(MPASS) up with no load

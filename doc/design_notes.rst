@@ -228,3 +228,13 @@ loop, with its crossover near 85 kHz, recovers only after OUT has risen close
 to VDDA. Three attempts are recorded above (a 5 uA kick in the first bias, and
 the two start-up variants of 2.10) and none brought the peak under the
 project's own limit of 1.65 V. The row stays pending with its best figure.
+
+2.12 Phase margin with no load, fast and hot
+--------------------------------------------
+
+Seen in the full sign-off run: 44.7 degrees at the gate break with no load, at the
+fast corner and 85 C, against the project's own limit of 45. A bleed of 80 uA
+instead of 60 gave 47.7 degrees for 20 uA more current. Rz of 6 kOhm instead of
+4 gave 50.3 degrees at no cost in current, and 52.8 to 60.3 degrees at the other
+corners and temperature ends with at least 16.9 dB of gain margin. Rz is now
+6 kOhm.
