@@ -15,6 +15,7 @@ dc temp 27 27 1
 source benches/lib/vce.ctl
 let vout_err = (v(out) - 1.5) / 1.5 * 100
 echo "trim_code = $trim_best"
+echo "trim_step_mv = $trim_step_mv"
 echo "vout_err_pct = $&vout_err"
 echo "vce_max_v = $vce_run"
 .endc

@@ -59,6 +59,7 @@ def test_trim_search_known(tmp_path, offset, slope, best):
     expected = offset + slope * best + 0.001 * (85 - 27) + 0.01
     assert value(result.stdout, "vout_after") == pytest.approx(expected, abs=1e-6)
     assert value(result.stdout, "vce_after") == pytest.approx(0.6, abs=1e-6)
+    assert value(result.stdout, "step") == pytest.approx(slope * 1000, abs=1e-3)
 
 
 def test_trim_search_missing_output(tmp_path):

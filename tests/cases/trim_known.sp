@@ -40,6 +40,7 @@ set vce_run = 0
 source benches/lib/trim_search.ctl
 op
 echo "picked = $trim_best"
+echo "step = $trim_step_mv"
 echo "vout_after = $&v(out)"
 echo "vce_after = $vce_run"
 .endc
