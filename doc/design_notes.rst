@@ -40,7 +40,8 @@ minute.
 Seen in the first operating point (tt, 27 C): C1 and C2 sat 20 mV below VB
 instead of about 0.2 V above it. The PMOS follower that makes VCAS has no body
 effect, while the cascodes' sources sit near 1 V above their bulk. Fix: ROFF of
-176 kOhm in the follower adds about 0.2 V.
+176 kOhm in the follower added about 0.2 V. It was removed again in 2.10, because
+it turned the supply dependence of the follower's current into PSRR.
 
 2.3 Second stable state with the cascodes starved
 -------------------------------------------------
@@ -203,7 +204,7 @@ bench at tt.
    * - as above, filter shorted while the start-up is active, kick of 20 uA
      - OUT still reaches VDDA: VCAS charges at 1 V/us from the copy while G
        falls, and the pair stays saturated
-   * - No ROFF, always-on 2.5 uA source, 20 um follower, 200 kOhm and 4 pF at
+   * - No ROFF, always-on 2.2 uA source, 20 um follower, 200 kOhm and 4 pF at
        its gate, 5 pF on VCAS
      - loop 59.6 degrees and 49.2 degrees with no load, 20.5 dB; PSRR
        59.1 dB; start-up settles with Vce at most 0.94 V; peak 2.96 V

@@ -48,10 +48,10 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Any corner, EN rising: VCAS from VSS is up before the pair conducts and
        Cm1 couples OUT into C2, so Vce of Q2 reaches 1.5 to 2.1 V.
      - Blocking
-     - VCAS comes from a PMOS follower on VB with ROFF, so C1 and C2 sit about
-       0.2 V above VB in every state. Matched 0.5 uA bleeds hold both cascode
-       sources. The follower's current is independent of the mirror (design
-       note 3).
+     - VCAS comes from a PMOS follower on VB, so C1 and C2 stay within 0.05 to
+       0.22 V below VB in every state, and the highest Vce in any bench is
+       1.01 V. Matched 0.5 uA bleeds hold both cascode sources. The follower's
+       current is independent of the mirror (design notes 2.3 and 2.10).
      - startup bench (vce_max_v at -20 and 85 C); every bench prints vce_max_v
    * - 3
      - 27 C, 0.1 to 5 mA, Cm1 2 pF, Cm2 7 pF: the mirror pole at D and the C2
@@ -59,8 +59,8 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Blocking
      - CX of 16 pF from X to VDDA, a smaller mirror (80 um2 a side) to move the
        D pole up, and capacitors chosen from simulated loop gains at two breaks
-       (design note 5). The small-signal sizing model of the plan was not
-       written.
+       (design notes 2.5 and 2.12). The small-signal sizing model of the plan
+       was not written.
      - loop bench (pm_deg, gm_db, pm_noload_deg, ring_ratio)
    * - 4
      - The loop gain broken at VB shows about 110 degrees of margin for the
@@ -68,7 +68,7 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Blocking
      - The loop is broken at the pass gate, the gain margin is printed, and a
        0.1 to 5 mA load step prints its ring-down. Cm2 is placed after the gate
-       break so that no loop bypasses it (design note 4).
+       break so that no loop bypasses it (design note 2.4).
      - loop bench; tests/test_ctl.py checks the probe on a known loop
    * - 5
      - No load: MPASS carries only the divider's current, its gm falls to 0.3 to
@@ -119,5 +119,5 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - The loop bench also breaks between OUT and the top of RT and CF, with Cm1
        and Cm2 connected, and pm_deg is the lower of the two. The first cut
        showed this case: 16 to 21 degrees at the divider break. The ring-down
-       has an own limit of 0.3.
+       has an own limit of 0.5, each swing at most half the one before.
      - loop bench (pm_deg, load_step_ringdown)

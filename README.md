@@ -25,7 +25,7 @@ VDDA ──┬─────────────┬────────
              │                                                   RB
              R2 + trim (TRIM[2:0]) ── VSS                        VSS
 
-VCAS = VB + Vsg(MPF) + ROFF current, filtered by 5 pF; MC1 and MC2 take VCAS, MN3 takes NB.
+VCAS = VB (low-passed) + Vsg(MPF), held by 5 pF; MC1 and MC2 take VCAS, MN3 takes NB.
 ```
 
 The loop has three gain stages: the pair into X, MP3 into G and MPASS into OUT. Cm2 with Rz across
@@ -48,7 +48,54 @@ The macro has the following ports.
 
 ## 3. Results
 
-RESULTS
+The table below is the `signoff run signoff/pigra.toml` of commit 963296c on 2026-12-24, on the schematic
+netlists with estimated wire loads, at the typical, slow and fast corners of the PIGRA specification. Its
+verdict was SIGNOFF OPEN: every row that failed is on the pending list. The trim row holds 30 fixed-seed
+mismatch samples. The last seven rows are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | 0.14779 | % | tt sample 15 | -0.14722 | 0.14779 | met on the schematic |
+| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 13.492 | ppm/C | fast | 7.1933 | 13.492 | met on the schematic |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 83.486 | uVrms | slow temp=85 | 59.691 | 83.486 | met on the schematic |
+| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 56.643 | dB | slow temp=85 vdd=3.0 | 56.643 | 61.059 | met on the schematic |
+| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 55.306 | deg | fast temp=85 | 55.306 | 63.84 | met on the schematic |
+| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | 0.00010445 | % | slow temp=85 | -2.0702e-07 | 0.00010445 | met on the schematic |
+| Quiescent current from both supplies at no load, taken from a transient | at most 150 | 115.99 | uA | tt | 115.99 | 115.99 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 0.93221 | V | slow temp=-20 | 0.7036 | 0.93221 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50486 | V | slow | 0.50085 | 0.50486 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.64007 | V | fast | 0.58181 | 0.64007 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.6401 | V | fast temp=-20 | 0.50085 | 0.6401 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.64007 | V | fast temp=-20 | 0.50085 | 0.64007 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.58159 | V | slow temp=-20 vdd=3.0 | 0.50085 | 0.58159 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 1.0107 | V | fast temp=-20 | 0.7601 | 1.0107 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.91541 | V | slow | 0.71678 | 0.91541 | met on the schematic |
+| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 15.669 | dB | slow temp=85 vdd=3.0 | 15.669 | 18.39 | missed on the schematic (stretch) |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 83.486 | uVrms | slow temp=85 | 59.691 | 83.486 | met on the schematic (stretch) |
+| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.15133 | % | tt vdd=3.0 | 0.15067 | 0.15133 | met on the schematic |
+| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.13533 | % | tt temp=-20 | -0.048 | 0.13533 | met on the schematic |
+| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 |  | mV |  |  |  | not measured |
+| Self-checking bench of the control logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Output bits still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
+| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 16.454 | dB | fast temp=-20 | 16.454 | 16.857 | met on the schematic |
+| Loop phase margin with no load, only the 100 pF | at least 45 | 50.308 | deg | fast temp=85 | 50.308 | 60.186 | met on the schematic |
+| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.28686 |  | tt temp=-20 | 0.041957 | 0.28686 | met on the schematic |
+| Highest output during enable and supply start-up | at most 1.65 | 3.0444 | V | fast temp=-20 | 2.5405 | 3.0444 | missed on the schematic |
+| Supply current with EN low | at most 1 | 0.0018085 | uA | tt | 0.0018085 | 0.0018085 | met on the schematic |
+| Supply current with VDDA on and VDDD absent | at most 1 | 5.0963e-05 | uA | tt | 5.0963e-05 | 5.0963e-05 | met on the schematic |
+| Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6037e-08 | V | tt | 1.6037e-08 | 1.6037e-08 | met on the schematic |
+
+Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
+tools/plot_datasheet.py from the same run.
+
+![Trimmed output against temperature](doc/fig_tempco.png)
+
+![Output at enable, 5 mA](doc/fig_startup.png)
+
+![Loop gain at both breaks](doc/fig_loop.png)
 
 ## 4. Sign-off and commands
 
@@ -69,7 +116,51 @@ outside CI) and `make plots` (the datasheet's figures). `.ci/run` installs what 
 
 ## 5. Operating notes
 
-NOTES
+### 5.1 Trim
+
+The trim code is chosen on each part at 27 C, 3.3 V and 1 mA, as the code whose output lies nearest 1.5 V.
+The step is about 4.5 mV at the output and the code covers about ±16 mV around the untrimmed output, which
+is designed midway between codes 3 and 4. The trim bench prints the mean step it measured (trim_step_mv).
+
+### 5.2 Loop and load steps
+
+The loop is shown in doc/fig_loop.png. Broken at the pass gate, its phase dips to about -172 degrees near
+20 kHz while the gain is still near 60 dB, so the loop is conditionally stable seen from that break. The
+divider break, the margins at every corner and the load-step transients show the closed loop settling.
+
+The loop crosses over near 85 kHz. A 0.1 to 5 mA load step with 100 ns edges into the 100 pF load moves the
+output by about -0.44 V, and the return step by about +0.55 V, before the loop recovers within a few
+microseconds (typical corner, schematic, loop bench). A designer who needs smaller steps must add output
+capacitance.
+
+### 5.3 Start-up overshoot
+
+At enable, and most of all on a supply ramp with EN high, G is pulled low before the pair, its cascodes and
+VCAS are up. The output then rises to 2.5 to 3.0 V before the loop catches it. This misses the project's
+own limit of 1.65 V and is on the pending list. The specification's start-up row, 1% within 50 us, is met.
+
+### 5.4 HBT operating range
+
+The unit currents (0.2 uA in each Q1 unit, 25 nA in each Q2 unit) put Vbe at 0.5 to 0.64 V, below the
+0.65 to 0.96 V over which the kit fitted its npn13G2 model. The cascode sources rest 0.05 to 0.22 V below
+VB, so Vce falls to about 0.26 V at the slow corner and 85 C, below the model's fitted 0.4 V. The tempco and
+the trimmed accuracy are therefore extrapolations of the kit's model. Self-heating is turned off on the 441
+pair units, which dissipate under 0.2 uW each.
+
+### 5.5 Departures from the plan
+
+- Cm2 and Rz sit in pigra_pass, after the gate break of the loop bench, so that no loop bypasses it.
+- pigra_bias also holds the matched cascode bleeds, so it has ports C1 and C2. pigra_ls also holds the
+  VDDD inverters that drive the trim switches, so it has ports TRIM0 to TRIM2 and T0 to T2.
+- The mirror is 80 um2 a side and Cm1 is 24 pF. The capacitors were chosen from simulated loop gains at two
+  breaks, not from a small-signal sizing model, which was not written.
+- VCAS is VB plus the Vsg of a follower, with no resistor. A 5 pF capacitor holds it as the cascodes' AC
+  ground, and VB is filtered at the follower's gate.
+
+### 5.6 Not built yet
+
+The real-number model, the control logic with its flow, the drawn and extracted pigra_core, the project's
+own rule measurements and three of the four planted faults are not built. They stand in signoff/pending.
 
 ## 6. Files
 
