@@ -19,12 +19,9 @@ cells/pigra_core.spice: cells/gen_core.py
 
 # The committed core netlist must be what its generator writes.
 check-netlists:
+	mkdir -p build
 	$(PYTHON) cells/gen_core.py build/pigra_core.spice
 	cmp build/pigra_core.spice cells/pigra_core.spice
-
-build/pigra_core.spice: | build
-build:
-	mkdir -p build
 
 # ---- Own tests ----
 test: check-netlists
@@ -32,18 +29,25 @@ test: check-netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # ---- Benches at the typical corner, with their table ----
+# A missed row shows in the table; a row that could not be measured fails.
 typical: netlists
+	@rm -rf build/typical
 	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench; \
 	done
-	@for bench in $(BENCHES); do cat build/typical/$$bench/spec/table.md | sed 1,2d; done | \
-	  sort -u | (printf '| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n'; cat)
+	@for bench in $(BENCHES); do \
+	  test -f build/typical/$$bench/spec/table.md || { echo "no table from bench $$bench"; exit 1; }; \
+	done
+	@printf '| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n'
+	@for bench in $(BENCHES); do sed 1,2d build/typical/$$bench/spec/table.md; done | awk '!seen[$$0]++'
+	@if grep -l "not measured" build/typical/*/spec/table.md; then echo "rows not measured"; exit 1; fi
 
-# ---- Whole sign-off, every corner ----
+# ---- Whole sign-off of every configuration, every corner ----
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists
-	$(SIGNOFF) run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ---- Crossings outside CI: fast and hot at 3.0 V, slow and hot ----
 crossings: netlists
