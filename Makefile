@@ -50,11 +50,14 @@ signoff: netlists
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ---- Crossings outside CI: fast and hot at 3.0 V, slow and hot ----
+# Each prints its rows; a missed row does not stop the others.
+CROSSINGS := regulation:fast:vdd=3.0 loop:fast:vdd=3.0 startup:fast:vdd=3.0 psrr:slow:temp=85
+
 crossings: netlists
-	$(SIGNOFF) sim $(CONFIG) regulation --corner fast --at vdd=3.0 --out build/crossings/regulation_fast_3v0
-	$(SIGNOFF) sim $(CONFIG) loop --corner fast --at vdd=3.0 --out build/crossings/loop_fast_3v0
-	$(SIGNOFF) sim $(CONFIG) startup --corner fast --at vdd=3.0 --out build/crossings/startup_fast_3v0
-	$(SIGNOFF) sim $(CONFIG) psrr --corner slow --at temp=85 --out build/crossings/psrr_slow_85
+	@for run in $(CROSSINGS); do \
+	  bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at $$at --out build/crossings/$$bench-$$corner; \
+	done
 
 ci: test signoff
 

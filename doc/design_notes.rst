@@ -239,3 +239,28 @@ instead of 60 gave 47.7 degrees for 20 uA more current. Rz of 6 kOhm instead of
 4 gave 50.3 degrees at no cost in current, and 52.8 to 60.3 degrees at the other
 corners and temperature ends with at least 16.9 dB of gain margin. Rz is now
 6 kOhm.
+
+3. Crossings outside CI
+=======================
+
+The crossings of ``make crossings`` were run once on the schematic after the
+sign-off run of commit 963296c, with the design unchanged since. The table below
+lists what they printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Crossing
+     - Result
+   * - regulation, fast corner at 3.0 V, -20 and 85 C
+     - output error -0.056 to +0.081 %, Vce at most 0.58 V
+   * - loop, fast corner at 3.0 V, -20 and 85 C
+     - phase margin at least 57.3 degrees at the divider break
+   * - start-up, fast corner at 3.0 V, -20 and 85 C
+     - settled at 50 us; peak 2.54 to 2.72 V, over the project's own 1.65 V
+   * - PSRR, slow corner at 3.0 V and 85 C, 5 mA
+     - 56.6 dB at 1 kHz, 15.7 dB at 100 kHz
+
+The passives against the transistors (wcs resistors with ff transistors and the
+reverse) were not run.
