@@ -26,7 +26,7 @@ XMN3 G NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68
 * CX 16 pF sets the gain of the Cm1 loop through the mirror
 XCX VDDA X cap_cmim w=103u l=103u
 * Cm1 24 pF into the low-impedance cascode source, where the mirror inverts it
-* into negative feedback. It sets the outer crossover near 100 kHz.
+* into negative feedback. It sets the outer crossover near 85 kHz.
 XCM1 OUT C2 cap_cmim w=126u l=126u
 
 .ends pigra_amp

@@ -10,7 +10,7 @@ XMPB NB D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21
 XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Cascode gate follows VB ----
-* Always-on source into the follower. The mirror cannot feed it: with the
+* Always-on 2.2 uA into the follower. The mirror cannot feed it: with the
 * mirror off, VCAS would sink and the starved cascodes hold the saturated pair
 * in a second stable state, and the loop's signal at D would reach OUT
 * through the cascodes and Cm1.

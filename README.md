@@ -125,12 +125,14 @@ is designed midway between codes 3 and 4. The trim bench prints the mean step it
 ### 5.2 Loop and load steps
 
 The loop is shown in doc/fig_loop.png. Broken at the pass gate, its phase dips to about -172 degrees near
-20 kHz while the gain is still near 60 dB, so the loop is conditionally stable seen from that break. The
-divider break, the margins at every corner and the load-step transients show the closed loop settling.
+20 kHz while the gain is still near 60 dB, which is within 8 degrees of conditional stability seen from
+that break. The divider break, the margins at every corner and the load-step transients show the closed
+loop settling.
 
-The loop crosses over near 85 kHz. A 0.1 to 5 mA load step with 100 ns edges into the 100 pF load moves the
-output by about -0.44 V, and the return step by about +0.55 V, before the loop recovers within a few
-microseconds (typical corner, schematic, loop bench). A designer who needs smaller steps must add output
+The loop crosses over near 85 kHz. In the loop bench of the run in section 3 (schematic), a 0.1 to 5 mA
+load step with 100 ns edges into the 100 pF load moves the output by -0.39 to -0.43 V, and the return step
+by +0.55 to +0.61 V, at the typical corner at both temperature ends, slow and cold, and fast and hot. The
+output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps must add output
 capacitance.
 
 ### 5.3 Start-up overshoot
