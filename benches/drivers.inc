@@ -45,10 +45,3 @@ RT2I t2i_src t2i 1k
 XINV0 trim0 t0i vddd 0 sg13g2_inv_1
 XINV1 trim1 t1i vddd 0 sg13g2_inv_1
 XINV2 trim2 t2i vddd 0 sg13g2_inv_1
-
-* ---- Starting point for the operating point ----
-* Mismatch samples otherwise fall back to a slow transient operating point.
-.nodeset v(out)=1.5 v(xdut.xo.vb)=1.04 v(xdut.xo.c1)=1.2 v(xdut.xo.c2)=1.2
-.nodeset v(xdut.xo.xcore.e)=0.42 v(xdut.xo.xcore.e2)=0.47 v(xdut.xo.vcas)=2.32
-.nodeset v(xdut.xo.nb)=1.06 v(xdut.xo.d)={vdda_dc-1.05} v(xdut.xo.xamp.x)={vdda_dc-1.04}
-.nodeset v(xdut.g)={vdda_dc-1.0}

@@ -2,8 +2,9 @@ PIGRA loop: stability at the pass gate and at the divider, and a load step
 * ----------------------------------------------------------------------------
 * loop.sp : loop gain, phase and gain margin, load-step ring-down
 * ----------------------------------------------------------------------------
-* Every loop (Cm2 local, Cm1 through the mirror, the divider) passes the pass
-* gate. The divider break shows the outer loop alone, with Cm1 and Cm2 closed.
+* Every loop through the amplifier (Cm1 through the mirror, the divider) passes
+* the gate break, while Cm2's local loop stays on the pass side. The divider
+* break shows the outer loop alone, with Cm1 and Cm2 closed.
 .include benches/drivers.inc
 
 .param probe_v_g = 0

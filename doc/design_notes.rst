@@ -32,7 +32,8 @@ emitter of a dummy npn13G2 whose terminals were all on VSS. Fix: the dummy ring
 is layout only and is left out of the netlist, the decks set nodesets on the
 main nodes, and the trim search steps all codes in one DC sweep so that each
 code starts from the previous solution. The 30 samples then run in under a
-minute.
+minute. Once self-heating was turned off (2.7) an operating point took the same
+3 s with and without the nodesets (tt, 85 C), so they were removed.
 
 2.2 Cascode sources below VB
 ----------------------------

@@ -24,17 +24,21 @@ def save(figure, path):
     plt.close(figure)
 
 
+def finish(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+
+
 # ---- Output against temperature ----
 def plot_tempco(run, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner, label in CORNERS:
         temps, volts = read_columns(os.path.join(run, "tempco", corner, "tempco.dat"), 2)
         axis.plot(temps, [1e3 * (v - 1.5) for v in volts], label=label)
-    axis.set_xlabel("Temperature (C)")
-    axis.set_ylabel("VOUT - 1.5 V (mV)")
-    axis.set_title("Trimmed output at 1 mA")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
+    finish(axis, "Temperature (C)", "VOUT - 1.5 V (mV)", "Trimmed output at 1 mA")
     save(figure, os.path.join(out, "fig_tempco.png"))
 
 
@@ -45,11 +49,7 @@ def plot_startup(run, out):
                           ("slow_temp_-20", "slow, -20 C"), ("fast_temp_85", "fast, 85 C")):
         times, volts, _ = read_columns(os.path.join(run, "startup", folder, "startup_en_5m.dat"), 3)
         axis.plot([1e6 * t for t in times], volts, label=label)
-    axis.set_xlabel("Time (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title("EN rising at 5 us and falling at 105 us, 5 mA")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
+    finish(axis, "Time (us)", "VOUT (V)", "EN rising at 5 us and falling at 105 us, 5 mA")
     save(figure, os.path.join(out, "fig_startup.png"))
 
 

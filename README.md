@@ -50,7 +50,8 @@ The macro has the following ports.
 
 The table below is the `signoff run signoff/pigra.toml` of commit 963296c on 2026-12-24, on the schematic
 netlists with estimated wire loads, at the typical, slow and fast corners of the PIGRA specification. Its
-verdict was SIGNOFF OPEN: every row that failed is on the pending list. The trim row holds 30 fixed-seed
+verdict was SIGNOFF OPEN: every row that failed is on the pending list. A rerun after the decks' nodesets
+were removed gave the same 154 figures to within 1e-4 of each. The trim row holds 30 fixed-seed
 mismatch samples. The last seven rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -143,8 +144,10 @@ own limit of 1.65 V and is on the pending list. The specification's start-up row
 
 ### 5.4 HBT operating range
 
-The unit currents (0.2 uA in each Q1 unit, 25 nA in each Q2 unit) put Vbe at 0.5 to 0.64 V, below the
-0.65 to 0.96 V over which the kit fitted its npn13G2 model. The cascode sources rest 0.05 to 0.22 V below
+The unit currents (0.2 uA in each Q1 unit, 25 nA in each Q2 unit) put Vbe at 0.47 V (85 C) to 0.70 V
+(-20 C) over the three corners, measured from the operating point. The kit fitted its npn13G2 model from
+0.65 to 0.96 V, so the Q2 units lie below that range at every temperature and the Q1 units above about
+0 C. The cascode sources rest 0.05 to 0.22 V below
 VB, so Vce falls to about 0.26 V at the slow corner and 85 C, below the model's fitted 0.4 V. The tempco and
 the trimmed accuracy are therefore extrapolations of the kit's model. Self-heating is turned off on the 441
 pair units, which dissipate under 0.2 uW each.
