@@ -38,8 +38,10 @@ XMS4 R2B T2 S4 VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=11.6p as=13.05p pd=48.6u p
 XMS2 S4 T1 S2 VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=11.6p as=13.05p pd=48.6u ps=54.1u
 XMS1 S2 T0 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=11.6p as=13.05p pd=48.6u ps=54.1u
 
-* ---- Output divider, 10 uA ----
-* RT/RB = {rt}/{rb} scales VB to 1.5 V. Same unit as R1 and R2.
+* ---- Output divider, 13 uA ----
+* RT/RB = {rt}/{rb} scales VB to 1.5 V. Same unit as R1 and R2. The ratio
+* centres the untrimmed output on the mismatch samples' mean between codes
+* 3 and 4; 25/56 left it one step high.
 {divider}
 * CF cancels the base capacitance at VB: CF = C(VB) RB/RT.
 XCF OUT VB cap_cmim w=48u l=48u
@@ -47,8 +49,8 @@ XCF OUT VB cap_cmim w=48u l=48u
 .ends pigra_core
 """
 
-RT_UNITS = 25
-RB_UNITS = 56
+RT_UNITS = 19
+RB_UNITS = 43
 R2_UNITS = 11
 
 
