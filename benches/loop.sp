@@ -6,6 +6,7 @@ PIGRA loop: stability at the pass gate and at the divider, and a load step
 * the gate break, while Cm2's local loop stays on the pass side. The divider
 * break shows the outer loop alone, with Cm1 and Cm2 closed.
 .include benches/drivers.inc
+.include benches/dcpoint.inc
 
 .param probe_v_g = 0
 .param probe_i_g = 0

@@ -4,17 +4,22 @@ PIGRA noise: output noise from 10 Hz to 100 kHz at 1 mA
 * ----------------------------------------------------------------------------
 * The default solver stays on: KLU breaks the noise analysis.
 .include benches/harness.inc
+.include benches/dcpoint.inc
 
 .control
 set vce_run = 0
+set op_dev_mv = 0
+set op_index = -1
 source benches/lib/trim_search.ctl
 
 op
 source benches/lib/vce.ctl
+source benches/lib/op_check.ctl
 noise v(out) vsup dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 echo "vce_max_v = $vce_run"
+echo "op_dev_mv = $op_dev_mv"
 .endc
 .end

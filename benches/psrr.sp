@@ -3,9 +3,12 @@ PIGRA PSRR: supply rejection at 5 mA
 * psrr.sp : supply rejection at 1 kHz and 100 kHz
 * ----------------------------------------------------------------------------
 .include benches/harness.inc
+.include benches/dcpoint.inc
 
 .control
 set vce_run = 0
+set op_dev_mv = 0
+set op_index = -1
 source benches/lib/trim_search.ctl
 
 alterparam iload = 5m
@@ -13,6 +16,7 @@ alterparam sup_ac = 1
 reset
 op
 source benches/lib/vce.ctl
+source benches/lib/op_check.ctl
 ac dec 20 10 10meg
 meas ac gain_1k find vdb(out) at=1k
 meas ac gain_100k find vdb(out) at=100k
@@ -21,5 +25,6 @@ let psrr_100k = -gain_100k
 echo "psrr_1k_db = $&psrr_1k"
 echo "psrr_100k_db = $&psrr_100k"
 echo "vce_max_v = $vce_run"
+echo "op_dev_mv = $op_dev_mv"
 .endc
 .end

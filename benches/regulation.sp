@@ -3,11 +3,14 @@ PIGRA regulation: trimmed output at 0.1, 1 and 5 mA
 * regulation.sp : output against load after trim
 * ----------------------------------------------------------------------------
 .include benches/harness.inc
+.include benches/dcpoint.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 set vce_run = 0
+set op_dev_mv = 0
+set op_index = -1
 source benches/lib/trim_search.ctl
 
 * ---- Loads at the row's supply and temperature ----
@@ -18,18 +21,21 @@ op
 source benches/lib/vce.ctl
 let vnow = v(out)
 set vout_light = "$&vnow"
+source benches/lib/op_check.ctl
 alterparam iload = 1m
 reset
 op
 source benches/lib/vce.ctl
 let vnow = v(out)
 set vout_mid = "$&vnow"
+source benches/lib/op_check.ctl
 alterparam iload = 5m
 reset
 op
 source benches/lib/vce.ctl
 let vnow = v(out)
 set vout_heavy = "$&vnow"
+source benches/lib/op_check.ctl
 
 * ---- Table for the post script ----
 setplot new
@@ -45,5 +51,6 @@ setscale load
 wrdata regulation.dat vout
 echo "trim_code = $trim_best"
 echo "vce_max_v = $vce_run"
+echo "op_dev_mv = $op_dev_mv"
 .endc
 .end

@@ -5,7 +5,8 @@
 * One DC sweep steps the codes from one solution to the next. The code whose
 * output lies nearest 1.5 V is kept (the lower code on a tie), selected with
 * the row's own supply and load, and left in the variable trim_best. The mean
-* step from code 0 to code 7 goes to trim_step_mv.
+* step from code 0 to code 7 goes to trim_step_mv, and the chosen code's
+* output, in uV from 1.5 V, to trim_vout_uv.
 
 alterparam vsearch = 1
 reset
@@ -32,6 +33,8 @@ if trim_dev[trim_pick] > 0.1
   quit 1
 end
 set trim_best = "$&trim_pick"
+let trim_vout = (v(out)[trim_pick] - 1.5) * 1e6
+set trim_vout_uv = "$&trim_vout"
 let trim_step = (v(out)[7] - v(out)[0]) / 7 * 1000
 set trim_step_mv = "$&trim_step"
 
