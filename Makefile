@@ -2,14 +2,17 @@
 # Makefile : netlists, tests and sign-off runs for PIGRA
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/pigra.toml
-BENCHES := trim tempco regulation noise psrr loop startup iq
+PYTHON    ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF   ?= signoff
+CONFIG    := signoff/pigra.toml
+BENCHES   := trim tempco regulation noise psrr loop startup iq
+CORE_GDS  := build/layout/pigra_core.gds
+CORE_PEX  := build/layout/pigra_core_pex.spice
 
-.PHONY: all netlists check-netlists test typical signoff crossings plots ci clean
+.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 plots ci clean
 
-all: netlists
+all: netlists layout
 
 # ---- Generated netlist ----
 netlists: cells/pigra_core.spice
@@ -23,6 +26,20 @@ check-netlists:
 	$(PYTHON) cells/gen_core.py build/pigra_core.spice
 	cmp build/pigra_core.spice cells/pigra_core.spice
 
+# ---- Drawn core, its extraction and the own rule measurements ----
+# Magic's netlist is taken with core_netlist empty, then made the simulated one.
+layout: $(CORE_PEX)
+
+$(CORE_GDS): layout/pigra_core.py
+	$(PYTHON_EXE) layout/pigra_core.py
+
+$(CORE_PEX): $(CORE_GDS) cells/pigra_core.spice layout/pigra_core_pex.py
+	$(SIGNOFF) extract -D core_netlist= signoff/pigra_core.toml pigra_core
+	$(PYTHON) layout/pigra_core_pex.py build/extracted/pigra_core.spice $@
+
+rules: $(CORE_GDS)
+	$(PYTHON) tools/pigra_rules.py $(CORE_GDS) --cell pigra_core
+
 # ---- Own tests ----
 test: check-netlists
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q "pytest==9.2.0"
@@ -30,7 +47,7 @@ test: check-netlists
 
 # ---- Benches at the typical corner, with their table ----
 # A missed row shows in the table; a row that could not be measured fails.
-typical: netlists
+typical: netlists layout
 	@rm -rf build/typical
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench; \
@@ -45,25 +62,45 @@ typical: netlists
 # ---- Whole sign-off of every configuration, every corner ----
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# ---- Crossings outside CI: fast and hot at 3.0 V, slow and hot ----
-# Each prints its rows; a missed row does not stop the others.
-CROSSINGS := regulation:fast:vdd=3.0 loop:fast:vdd=3.0 startup:fast:vdd=3.0 psrr:slow:temp=85
+# ---- Crossings outside CI ----
+# Fast and hot at 3.0 V, slow and hot, and the passives against the
+# transistors: ss with bcs passives at 85 C, ff with wcs passives at -20 C.
+# The last two corners are added in build/crossings.toml. Each bench prints
+# its rows; a missed row does not stop the others.
+CROSSINGS := fast:vdd=3.0 slow:temp=85 ss_bcs:temp=85 ff_wcs:temp=-20
 
-crossings: netlists
+build/crossings.toml: $(CONFIG)
+	mkdir -p build
+	printf '%s\n' 'include = "$(CONFIG)"' 'name = "pigra"' \
+	  '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 3.0' 'temp = 85' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "wcs"' 'params = {vddd = 1.08}' \
+	  '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' 'vdd = 3.6' 'temp = -20' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "bcs"' 'params = {vddd = 1.32}' > $@
+
+crossings: netlists layout build/crossings.toml
 	@for run in $(CROSSINGS); do \
-	  bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at $$at --out build/crossings/$$bench-$$corner; \
+	  corner=$${run%%:*}; at=$${run#*:}; \
+	  $(SIGNOFF) sim build/crossings.toml $(BENCHES) --corner $$corner --at $$at --samples 0 \
+	    --out build/crossings/$$corner; \
 	done
 
-ci: test signoff
+# ---- 300 mismatch samples of the trim bench, outside CI ----
+trim300: netlists layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 --out build/trim300
+	@echo "trim codes over the samples:"
+	@grep -h '^trim_code' build/trim300/spec/trim/*/run.log | sort | uniq -c
+	@grep -h '^vout_err_pct' build/trim300/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
+
+ci: test rules signoff
 
 clean:
 	rm -rf build
 
 # ---- Datasheet figures from the last sign-off run ----
-plots:
+plots: $(CORE_GDS)
 	$(PYTHON) tools/plot_datasheet.py build/signoff/pigra/spec doc
+	$(PYTHON_EXE) tools/plot_layout.py $(CORE_GDS) doc/fig_layout.png

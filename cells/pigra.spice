@@ -15,21 +15,16 @@ XSTART VDDA VSS D VB ENH ENB pigra_start
 XPASS VDDA VSS GP OUT ENH ENB pigra_pass
 
 * ---- Estimated wire loads ----
-CWC1 C1 VSS 30f
-CWC2 C2 VSS 30f
-CWVB VB VSS 40f
+* The drawn core's nets (C1, C2, VB, FB, T0 to T2) take their capacitance
+* from its extraction.
 CWD D VSS 30f
 CWGA GA VSS 20f
 CWGP GP VSS 30f
 CWOUT OUT VSS 60f
-CWFB FB VSS 30f
 CWCAS VCAS VSS 20f
 CWNB NB VSS 20f
 CWENH ENH VSS 30f
 CWENB ENB VSS 30f
-CWT0 T0 VSS 15f
-CWT1 T1 VSS 15f
-CWT2 T2 VSS 15f
 
 .ends pigra_open
 

@@ -28,5 +28,9 @@ XCX VDDA X cap_cmim w=103u l=103u
 * Cm1 24 pF into the low-impedance cascode source, where the mirror inverts it
 * into negative feedback. It sets the outer crossover near 85 kHz.
 XCM1 OUT C2 cap_cmim w=126u l=126u
+* Cbal matches Cm1 on the Q1 side. VCAS moves with VDDA and C1 and C2 with
+* it, so Cm1 alone drew a supply current into C2 that the loop takes for an
+* input error. Equal charge on both cascode sources cancels in the mirror.
+XCBAL C1 VSS cap_cmim w=126u l=126u
 
 .ends pigra_amp
