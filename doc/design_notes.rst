@@ -241,6 +241,131 @@ instead of 60 gave 47.7 degrees for 20 uA more current. Rz of 6 kOhm instead of
 corners and temperature ends with at least 16.9 dB of gain margin. Rz is now
 6 kOhm.
 
+2.13 DC figures from the transient fallback
+-------------------------------------------
+
+Seen in the regulation bench of commit b5abf8b at ss NMOS with fast PMOS (fs),
+-20 C, 3.0 V and 5 mA, a corner outside the sign-off set: -6.88 % where a
+transient from the same point settles near +0.14 %. Newton started from 0 V
+on every node, where the core carries no current. During the iteration node
+voltages near the divider grew past 1e10 V, the matrix went singular at an
+rppd chain node of RT, gmin and source stepping failed, and ngspice fell back
+to a transient operating point that stopped short of the settled state. A
+lone rppd unit swept to 5 kV stayed conducting, so the chain is where the
+iteration failed, not why. Fix: benches/dcpoint.inc gives Newton a starting
+guess at OUT (1.5 V) and VB (1.04 V). The same run then converged by dynamic
+gmin stepping to +0.135 % at every load, and no run of the benches since has
+fallen back. Each bench that reads a DC point now runs 10 us of transient
+from it (benches/lib/op_check.ctl) and prints how far OUT moved as
+op_dev_mv, held to 0.1 mV by an own row.
+
+The first check found the tempco sweep's 85 C point 56 uV short of a fresh
+operating point at the same temperature (tt), because the continued point
+met reltol = 1e-4 in a single step. The sweep now runs at reltol = 1e-5 and
+agrees to 0.03 uV. The trim bench also compares its trimmed point with the
+search's point at the same code.
+
+2.14 Trim centre
+----------------
+
+The 300 typical samples of the first cut chose codes with a mean of 2.45,
+and the nominal netlist chose code 3 at +0.15 %, so the untrimmed output lay
+one step above the middle of the range. The divider went from 25/56 to 19/43
+units, which lowers the output by 0.32 % (4.7 mV) with the same unit and
+leaves VB, and so the core's tempco, unchanged. The nominal netlist now
+chooses code 4 at +0.10 %, which puts the middle of codes 3 and 4 within
+0.8 mV of 1.5 V. The divider draws 13 uA instead of 10 uA. The 30 samples of
+the trim bench chose codes 2 to 5 (schematic, tt).
+
+2.15 Supply rejection at 1 kHz
+------------------------------
+
+Seen in the PSRR bench after the divider change (schematic, slow, 85 C,
+3.0 V, 5 mA): 56.3 dB against the 58 dB design target. An AC run from VDDA to
+each node at 1 kHz gave 1.52 mV/V at OUT with a phase of +71 degrees, VCAS at
+0.136 V/V and C1 and C2 at 0.119 V/V. Cm1 hangs on C2 alone, so the supply's
+movement of the cascode sources drew a current through Cm1 into the Q2 side
+only, which the mirror delivers to X as an input error. The attempts are
+listed below, each on that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - Follower MPF 80 um / 2 um for more gm, so VCAS moves less
+     - VCAS 0.084 V/V, but the cascodes lost headroom and OUT moved
+       45 mV/V
+   * - Cbal of 12 pF from C1 to VSS
+     - 60.9 dB
+   * - Cbal of 24 pF from C1 to VSS, equal to Cm1
+     - 66.2 dB
+
+Cbal of 24 pF is in pigra_amp. The PSRR bench then gave 64.8 to 88.5 dB at
+the slow and fast corners. The loop kept 63.7 degrees and the gain margin
+fell from 16.5 to 12.5 dB (fast, 85 C), because Cbal adds a pole at C1 near
+1 MHz. Iq is unchanged.
+
+PSRR at 100 kHz, the stretch row, reads 19.9 to 26.1 dB. The loop crosses
+over near 85 to 100 kHz, so it has no gain left there, and the figure is the
+open-loop rejection of the pass stage, where G follows VDDA through MP3 and
+Cm2 and MPASS's gate capacitance divide the rest. A higher crossover would be
+needed, which the margin at no load does not allow with this compensation.
+
+2.16 Drawn core
+---------------
+
+layout/pigra_core.py draws the core in 187 x 245 um. The pair is a 23 x 23
+array of the kit's npn13G2 cell at its 6.7 x 7.11 um outline, with the
+dummy ring on VSS. The divider and R1 with R2 are two interdigitated rows of
+2 x 13.8 um rppd with an end dummy each, then the trim segments, the three
+switches and CF. The failures met while it was drawn are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - Sal.b between rppd units
+     - A 2.8 um pitch left 0.40 um between the SalBlock shapes; the pitch
+       is 2.85 um.
+   * - Cnt.g at the switches
+     - The gate contacts overhung the outer poly fingers; the gate bar
+       extends 0.1 um past both ends.
+   * - Cnt.j and the CntB rules at the divider's end
+     - The tie ring was too close; it moved right.
+   * - M2.c1 at the shield
+     - The last ring via lay past the shield's end; the shield is 2.5 um
+       longer.
+   * - nmos PCell fingers
+     - The PCell leaves the gate fingers unconnected and its 0.16 um source
+       and drain stripes take no Via1; the script draws a contacted gate
+       bar and widens the Metal1 under each via.
+   * - LU.b on the array
+     - The kit's deck counts each npn13G2's uncontacted P+ ring as a tie, so
+       the array passed with no tie at all. The rings of the Q1 rows are
+       contacted to a VSS shield, and tools/pigra_rules.py reads 17.3 um.
+   * - Metal2 beside the emitter pad
+     - The pad is a wide line, so 0.24 um applies, not 0.21 um; the base hop
+       and the C2 track were placed for it.
+
+The first placement coupled C1 to C2 by 35 fF. The tracks were moved apart
+with a VSS shield between them, which gives 11.4 fF for about 50 fF more on
+C1.
+
+2.17 Extracted core in the benches
+----------------------------------
+
+Seen in the loop bench on Magic's netlist of the core (tt): the operating
+points took minutes. Magic writes every npn13g2 with the kit's default
+selft=1, which turns on the thermal nodes that 2.7 removed, and keeps the 88
+dummy units with every terminal on VSS, which 2.1 removed. Fix:
+layout/pigra_core_pex.py adds selft=0 and drops the shorted dummies, as LVS
+drops them, and both configurations simulate its output. The loop bench on it
+took 80 s a run (tt) and gave 58.1 degrees before Cbal.
+
 3. Crossings outside CI
 =======================
 
