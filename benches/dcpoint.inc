@@ -4,6 +4,7 @@
 * Newton starts from 0 V on every node, where the core carries no current.
 * From there it failed at some corners and mismatch samples with a singular
 * matrix at the divider's rppd chain nodes, and ngspice fell back to a
-* transient operating point short of the settled state. A guess at OUT and VB
-* starts it near the working point; the solution is still Newton's own.
-.nodeset v(out)=1.5 v(xdut.xo.vb)=1.04
+* transient operating point short of the settled state. A guess at OUT, VB
+* and VCAS starts it near the working point; the solution is still Newton's
+* own. Without VCAS one of 300 trim samples still fell back.
+.nodeset v(out)=1.5 v(xdut.xo.vb)=1.04 v(xdut.xo.vcas)=2.0

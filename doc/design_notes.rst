@@ -253,9 +253,8 @@ rppd chain node of RT, gmin and source stepping failed, and ngspice fell back
 to a transient operating point that stopped short of the settled state. A
 lone rppd unit swept to 5 kV stayed conducting, so the chain is where the
 iteration failed, not why. Fix: benches/dcpoint.inc gives Newton a starting
-guess at OUT (1.5 V) and VB (1.04 V). The same run then converged by dynamic
-gmin stepping to +0.135 % at every load, and no run of the benches since has
-fallen back. Each bench that reads a DC point now runs 10 us of transient
+guess at OUT (1.5 V) and VB (1.04 V), and later VCAS (2.0 V, see 2.14). The
+same run then converged by dynamic gmin stepping to +0.135 % at every load. Each bench that reads a DC point now runs 10 us of transient
 from it (benches/lib/op_check.ctl) and prints how far OUT moved as
 op_dev_mv, held to 0.1 mV by an own row.
 
@@ -274,8 +273,43 @@ one step above the middle of the range. The divider went from 25/56 to 19/43
 units, which lowers the output by 0.32 % (4.7 mV) with the same unit and
 leaves VB, and so the core's tempco, unchanged. The nominal netlist now
 chooses code 4 at +0.10 %, which puts the middle of codes 3 and 4 within
-0.8 mV of 1.5 V. The divider draws 13 uA instead of 10 uA. The 30 samples of
-the trim bench chose codes 2 to 5 (schematic, tt).
+0.8 mV of 1.5 V. The divider draws 13 uA instead of 10 uA.
+
+``make trim300`` was run once on commit 1d62cd0, with the core extracted, at
+the typical corner. The codes chosen by the 300 samples are listed below.
+Their mean is 3.64 and their sigma 1.24 codes (5.6 mV), so the range
+reaches 3.3 sigma below the mean and 3.1 sigma above it, counting the half
+step that the end codes capture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Samples
+     - 0
+     - 9
+     - 43
+     - 90
+     - 90
+     - 45
+     - 21
+     - 3
+
+Every sample lies within -0.156 to +0.154 % of 1.5 V after trim. One sample
+(2) fell back to the transient operating point at the first code of the
+search, with the starting guess at OUT and VB alone. Its search read a step
+of 3.79 mV and its trimmed point moved 1.2 mV in the confirming transient,
+which the op_confirmed_trim row caught in the sign-off run. With VCAS added
+to the guess the same sample converged by Newton and chose the same code 4
+with a step of 4.55 mV; the 300 samples were not run again.
 
 2.15 Supply rejection at 1 kHz
 ------------------------------

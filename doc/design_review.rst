@@ -11,7 +11,9 @@ PIGRA design review record
 
 The plan of PIGRA was reviewed before any circuit was drawn, by hand calculation
 from the specification, the plan and the kit's model cards. A second reading of
-the plan added one case on the loop bench. The table in section 2 keeps each
+the plan added one case on the loop bench (4b). A review of the first cut ran
+the benches at further corners, crossings and 300 mismatch samples and added
+findings 11 to 14. The table in section 2 keeps each
 finding with its failing case, its severity, the fix or the reason for none, and
 the bench or run of this project that covers it. The fixes ease no limit of the
 PIGRA specification.
@@ -111,7 +113,7 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - None. The unit count follows from the kit's per-instance mismatch. The
        datasheet states that the tempco is an extrapolation of the model.
      - README, section 5
-   * - 11
+   * - 4b
      - The phase margin taken at the pass gate with Cm2's local loop closed
        through the break: the gate break passes while the divider loop has
        about 12 degrees, and the ring-down has no limit.
@@ -121,3 +123,34 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        showed this case: 16 to 21 degrees at the divider break. The ring-down
        has an own limit of 0.5, each swing at most half the one before.
      - loop bench (pm_deg, load_step_ringdown)
+   * - 11
+     - EN rising at 0.1 or 5 mA, and the VDDA ramp with EN high, at every corner
+       tried: OUT peaks at 2.5 to 3.2 V, because G falls while the pair, its
+       cascodes and VCAS are still down. OUT feeds 1.2 V devices.
+     - Blocking
+     - STARTUP_FIX
+     - startup bench (startup_overshoot at -20 and 85 C, every corner)
+   * - 12
+     - Regulation bench at fs, -20 C, 3.0 V, 5 mA: -6.9 % from ngspice's
+       transient fallback where the circuit settles at +0.14 %; in 300 trim
+       samples, three read -2 to -10 % and one search chose a wrong code.
+     - Blocking
+     - A starting guess at OUT and VB for every DC bench, and a 10 us
+       transient from each DC point whose change of OUT is held to 0.1 mV
+       (design notes 2.13). The failing case converges to +0.135 %.
+     - op_confirmed rows of the trim, tempco, regulation, noise and PSRR
+       benches; make trim300
+   * - 13
+     - 300 typical samples chose codes with a mean of 2.45 against a range
+       centred on 3.5; three needed a code below 0.
+     - Eroding
+     - The divider is 19/43 units instead of 25/56, which lowers the untrimmed
+       output by one step (design notes 2.14).
+     - trim bench, 30 samples; make trim300, recorded in the design notes
+   * - 14
+     - Slow, 85 C, 3.0 V, 5 mA: PSRR at 1 kHz 56.6 dB against 55.
+     - Eroding
+     - Cbal of 24 pF from C1 to VSS matches Cm1, so the supply's movement of
+       the cascode sources no longer reaches X as an input error (design
+       notes 2.15).
+     - psrr bench (psrr_1k at -20 and 85 C, every corner)
