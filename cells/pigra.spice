@@ -10,8 +10,8 @@
 XLS VDDD VDDA VSS EN TRIM0 TRIM1 TRIM2 ENH ENB T0 T1 T2 pigra_ls
 XCORE FB C1 C2 VB T0 T1 T2 VSS pigra_core
 XAMP VDDA VSS C1 C2 D GA OUT VCAS NB pigra_amp
-XBIAS VDDA VSS D VB NB VCAS ENH ENB C1 C2 pigra_bias
-XSTART VDDA VSS D VB ENH ENB pigra_start
+XBIAS VDDA VSS D VB NB VCAS ENH ENB C1 C2 FD pigra_bias
+XSTART VDDA VSS D VB ENH ENB VCAS FD GP pigra_start
 XPASS VDDA VSS GP OUT ENH ENB pigra_pass
 
 * ---- Estimated wire loads ----
@@ -25,6 +25,7 @@ CWOUT OUT VSS 60f
 CWFB FB VSS 30f
 CWCAS VCAS VSS 20f
 CWNB NB VSS 20f
+CWFD FD VSS 10f
 CWENH ENH VSS 30f
 CWENB ENB VSS 30f
 CWT0 T0 VSS 15f

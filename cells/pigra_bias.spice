@@ -2,7 +2,7 @@
 * pigra_bias.spice : sink bias, cascode gate and bleeds
 * ----------------------------------------------------------------------------
 
-.subckt pigra_bias VDDA VSS D VB NB VCAS ENH ENB C1 C2
+.subckt pigra_bias VDDA VSS D VB NB VCAS ENH ENB C1 C2 FD
 
 * ---- Sink bias from the mirror ----
 * same device as MP1: copies the pair's 10 uA
@@ -16,8 +16,9 @@ XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.6
 * through the cascodes and Cm1.
 XMPC VCAS ENB VDDA VDDA sg13_hv_pmos w=1u l=30u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * The follower's gm, not a resistor, sets how far VCAS moves with that
-* current's supply dependence. C1 and C2 rest just below VB.
-XMPF VSS VBF VCAS VCAS sg13_hv_pmos w=20u l=8u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
+* current's supply dependence. C1 and C2 rest just below VB. It drains
+* through the diode at FD in pigra_start, which senses that VCAS is up.
+XMPF FD VBF VCAS VCAS sg13_hv_pmos w=20u l=8u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
 * 200 kOhm and 4 pF at the gate: VB would otherwise reach OUT through the
 * cascodes and Cm1 with the wrong sign and hold the gain margin near 5 dB.
 XRG VB VBF VSS rhigh w=0.5u l=74u
