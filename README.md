@@ -6,8 +6,10 @@ A Brokaw pair of npn13G2 transistors is the loop's input pair, so no MOS amplifi
 noise is multiplied into the output. A 3-bit trim of the PTAT resistor, chosen at 27 C and 3.3 V, sets
 the output to 1.5 V on each part.
 
-This is the first cut of the whole macro in transistors. Every block is a hand-written SPICE subcircuit
-simulated in ngspice on the kit's models, and no block is drawn yet.
+Every block is a hand-written SPICE subcircuit simulated in ngspice on the kit's models. The bandgap
+core (pigra_core: the pair, R1, R2 with the trim network, the divider and CF) is drawn, passes the
+kit's DRC and LVS, and every row of the macro is simulated with its extracted netlist. The other
+blocks are simulated as schematics with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -19,6 +21,7 @@ VDDA ──┬─────────────┬────────
        │ D (diode)   │ X ── CX ── VDDA   │ G ──────────┬─────── │
      MC2           MC1                 MN3 (NB)     Rz + Cm2 ─ OUT ── 100 pF and load
        │ C2 ── Cm1 ─────────── OUT       │                       │
+       │            C1 ── Cbal ── VSS  │                       │
      Q2 (392 units)  Q1 (49 units)     VSS                   RT ║ CF
        │ R1          │                                           │
        └──── E ──────┘          bases of Q1 and Q2 ── VB ────────┤
@@ -31,7 +34,8 @@ VCAS = VB (low-passed) + Vsg(MPF), held by 5 pF; MC1 and MC2 take VCAS, MN3 take
 The loop has three gain stages: the pair into X, MP3 into G and MPASS into OUT. Cm2 with Rz across
 the pass device splits the G and OUT poles. Cm1 feeds OUT back into C2, the cascode source on the Q2
 side, where the mirror inverts it into negative feedback. CX sets the gain of that inner loop, and CF
-across RT cancels the base capacitance at VB.
+across RT cancels the base capacitance at VB. Cbal matches Cm1 on the Q1 side, so the supply's
+movement of the cascode sources reaches both sides of the mirror alike and cancels.
 
 ## 2. Ports
 
