@@ -115,9 +115,17 @@ The two commands below do all the set-up on a fresh machine with the kit and the
 | `make typical` | runs every bench at the typical corner and prints the table of rows |
 | `make test` | checks the generated core netlist and runs the project's own tests |
 
-Further targets are `make signoff` (every corner, as CI runs it), `make crossings` (corner crossings
-outside CI) and `make plots` (the datasheet's figures). `.ci/run` installs what it uses, runs the build,
-`make test` and `make signoff`, and ends with a line of passed and failed steps.
+Further targets are listed below. `.ci/run` installs what it uses, runs the build, `make test`,
+`make rules` and `make signoff`, and ends with a line of passed and failed steps.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws pigra_core, extracts it and writes the netlist that the benches simulate |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core with tools/pigra_rules.py |
+| `make signoff` | runs `signoff run` on signoff/pigra.toml and signoff/pigra_core.toml, as CI does |
+| `make crossings` | runs every bench at the corner crossings outside CI |
+| `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram |
+| `make plots` | draws the datasheet's figures and the layout plot |
 
 ## 5. Operating notes
 
@@ -125,7 +133,10 @@ outside CI) and `make plots` (the datasheet's figures). `.ci/run` installs what 
 
 The trim code is chosen on each part at 27 C, 3.3 V and 1 mA, as the code whose output lies nearest 1.5 V.
 The step is about 4.5 mV at the output and the code covers about ±16 mV around the untrimmed output, which
-is designed midway between codes 3 and 4. The trim bench prints the mean step it measured (trim_step_mv).
+is centred on the mean of the mismatch samples, midway between codes 3 and 4. The trim bench prints the
+mean step it measured (trim_step_mv). In `make trim300` on commit 1d62cd0 (extracted core, typical
+corner) the 300 samples chose codes 1 to 7 with a mean of 3.64 and a sigma of 1.24 codes, and every
+sample lay within -0.156 to +0.154 % of 1.5 V after trim.
 
 ### 5.2 Loop and load steps
 
@@ -140,11 +151,13 @@ by +0.55 to +0.61 V, at the typical corner at both temperature ends, slow and co
 output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps must add output
 capacitance.
 
-### 5.3 Start-up overshoot
+### 5.3 Start-up
 
-At enable, and most of all on a supply ramp with EN high, G is pulled low before the pair, its cascodes and
-VCAS are up. The output then rises to 2.5 to 3.0 V before the loop catches it. This misses the project's
-own limit of 1.65 V and is on the pending list. The specification's start-up row, 1% within 50 us, is met.
+pigra_start holds G at VDDA until the VCAS follower carries its current, which shows that the cascodes
+have headroom. A soft start then lets the loop bring OUT up from near 0 V: a current into VB, which the
+loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current charges 4 pF. The output
+reaches 1.5 V in about 25 us without overshoot, at enable and on a VDDA ramp with EN high, and meets
+1% of its final value within 50 us.
 
 ### 5.4 HBT operating range
 
@@ -154,7 +167,8 @@ The unit currents (0.2 uA in each Q1 unit, 25 nA in each Q2 unit) put Vbe at 0.4
 0 C. The cascode sources rest 0.05 to 0.22 V below
 VB, so Vce falls to about 0.26 V at the slow corner and 85 C, below the model's fitted 0.4 V. The tempco and
 the trimmed accuracy are therefore extrapolations of the kit's model. Self-heating is turned off on the 441
-pair units, which dissipate under 0.2 uW each.
+pair units, which dissipate under 0.2 uW each. Magic's netlist of the drawn core takes the kit's default
+selft=1, so layout/pigra_core_pex.py sets selft=0 again and drops the shorted dummy units, as LVS does.
 
 ### 5.5 Departures from the plan
 
@@ -165,19 +179,34 @@ pair units, which dissipate under 0.2 uW each.
   breaks, not from a small-signal sizing model, which was not written.
 - VCAS is VB plus the Vsg of a follower, with no resistor. A 5 pF capacitor holds it as the cascodes' AC
   ground, and VB is filtered at the follower's gate.
+- Cbal (24 pF, C1 to VSS) matches Cm1, for supply rejection at 1 kHz.
+- The divider is 19/43 units and draws 13 uA, to centre the trim.
+- pigra_start also holds the soft start and the hold of G, so it has ports VCAS, FD and G.
 
-### 5.6 Not built yet
+### 5.6 Drawn core
 
-The real-number model, the control logic with its flow, the drawn and extracted pigra_core, the project's
-own rule measurements and three of the four planted faults are not built. They stand in signoff/pending.
+pigra_core is drawn by layout/pigra_core.py in 187 x 245 um (figure 4). The 21 x 21 pair array has a Q1
+unit at the centre of each 3 x 3 tile and a ring of dummy units. R1 with R2 and RT with RB are
+interdigitated rows of unit rppd with end dummies, followed by the trim segments, their switches and CF.
+C1 and C2 run on separate tracks with a VSS shield between them, which leaves 11 fF of coupling.
+
+![Drawn pigra_core](doc/fig_layout.png)
+
+### 5.7 Not built yet
+
+The real-number model, the control logic with its flow, and the planted faults of the model and the
+logic are not built. They stand in signoff/pending.
 
 ## 6. Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block; pigra_core.spice is written by cells/gen_core.py |
+| layout/ | the drawing script of pigra_core and the script that prepares its extracted netlist |
 | benches/ | ngspice decks, the shared harness and control scripts |
 | tools/pigra_meas.py | measurements that the benches' post scripts print |
+| tools/pigra_rules.py | the own LU.b and wide-metal spacing measurement |
+| tools/plot_datasheet.py, tools/plot_layout.py | datasheet figures and the layout plot |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements and control scripts, their cases and the planted fault |
+| tests/ | tests of the measurements, rule script and control scripts, their cases and the planted faults |
 | doc/ | design review record, design notes and datasheet figures |
