@@ -40,8 +40,8 @@ XMSW NS  ENB VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 ad=0.34p as=0.34p pd=2.6
 XMSZ NS  ENB VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 44 uA at SSN = 0
 XMSS VB  SSN NS   VDDA sg13_hv_pmos w=1u   l=2u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 0.4 uA from D: W/L 1/25 of MP1
-XMSC SSN D   VDDA VDDA sg13_hv_pmos w=1u   l=5u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 0.4 uA from D: W/L 1/25 of MP1, long for matching
+XMSC SSN D   VDDA VDDA sg13_hv_pmos w=2u   l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMSR SSN ENB VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 4 pF
 XCSS SSN VSS cap_cmim w=52u l=52u
