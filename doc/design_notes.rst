@@ -224,12 +224,22 @@ the phase comes closest to -180 degrees above the crossing.
 2.11 Start-up overshoot
 -----------------------
 
-The output overshoots at enable and most of all on a supply ramp with EN high:
-G is pulled low by MN3 before the pair, its cascodes and VCAS are up, and the
-loop, with its crossover near 85 kHz, recovers only after OUT has risen close
-to VDDA. Three attempts are recorded above (a 5 uA kick in the first bias, and
-the two start-up variants of 2.10) and none brought the peak under the
-project's own limit of 1.65 V. The row stays pending with its best figure.
+The output overshot to 2.5 to 3.2 V at enable and on a VDDA ramp with EN
+high, because the 160 uA kick on D was copied into MN3 and G fell before
+VCAS, charged by 2.2 uA, followed VB. On a VDDA ramp nothing pulled G up, so
+it followed OUT through Cm2. Fifteen variants were run on hand-built decks
+and on the start-up bench (tt, then slow and fast at -20 and 85 C). A kick
+cut to 8 uA alone, a ready detector alone and a soft start alone each left
+1.64 to 2.8 V on one case; LAG-gated charge sources stalled the transient or
+leaked 77 uA while disabled; an ENB pull-up on SSN defeated the wait when the
+pair starved. The design now cuts the kick to 8 uA, holds G at VDDA until
+the follower carries more than 0.45 uA, adds 20 uA into VCAS meanwhile, and
+fades a 44 uA current into VB on a 1/25 copy of the mirror current into
+4 pF. The start-up bench with the extracted core (commit b103777) gave peaks
+of 1.500 to 1.501 V and Vce of at most 1.22 V at every corner and both
+temperature ends. A charge copy of 1u/5u made the noise bench fall back at
+fast, 3.0 V, 27 C; the merged 2u/10u copy converges there. The review of
+the change is findings 15 to 18 of doc/design_review.rst.
 
 2.12 Phase margin with no load, fast and hot
 --------------------------------------------

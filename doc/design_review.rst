@@ -128,7 +128,10 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        tried: OUT peaks at 2.5 to 3.2 V, because G falls while the pair, its
        cascodes and VCAS are still down. OUT feeds 1.2 V devices.
      - Blocking
-     - STARTUP_FIX
+     - pigra_start holds G at VDDA until the VCAS follower carries its
+       current, then a soft start fades a 44 uA current into VB as a copy of
+       the mirror current charges 4 pF (design notes 2.11). OUT peaks at
+       1.500 to 1.501 V with the extracted core at every corner.
      - startup bench (startup_overshoot at -20 and 85 C, every corner)
    * - 12
      - Regulation bench at fs, -20 C, 3.0 V, 5 mA: -6.9 % from ngspice's
@@ -154,3 +157,32 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        the cascode sources no longer reaches X as an input error (design
        notes 2.15).
      - psrr bench (psrr_1k at -20 and 85 C, every corner)
+   * - 15
+     - Review of the soft start, tt, 27 C: a 5 to 0.1 mA load release during
+       the fade lifts OUT from 1.31 to 1.87 V; in steady state the release
+       step is +0.55 to +0.61 V. The 1.65 V row covers start-up only.
+     - Caveat
+     - None yet. A peak row on the loop bench's load step, with more output
+       capacitance or a clamp, is needed to hold 1.65 V on a load release.
+     - not covered; listed in signoff/pending
+   * - 16
+     - Review of the soft start, fast, -20 C, 3.6 V: the ready detector
+       compares VCAS with VBF, which lags VB by 0.8 us, so G is released
+       early and OUT bumps to 0.79 V before the soft start pulls it back.
+     - Eroding
+     - None yet. The detector's reference can be taken from VB, or the
+       release of LAG delayed by a few time constants of RG and CG.
+     - startup bench (startup_overshoot), which the bump does not fail
+   * - 17
+     - Review of the soft start, slow, -20 C, 3.0 V, 0.1 mA: OUT is within 1 %
+       40.5 us after EN against the 50 us row, because MSS parks VB above the
+       kick's threshold while the pair is barely on.
+     - Eroding
+     - None yet. A larger copy ratio at SSN or a lower kick threshold.
+     - startup bench (startup_settling)
+   * - 18
+     - Review of the soft start: a VDDA dip to 2.0 V for 5 us with EN high
+       leaves SSN below VDDA, and OUT falls 86 mV on recovery.
+     - Caveat
+     - None. The dip lies outside the 3.0 to 3.6 V range.
+     - not covered
