@@ -4,7 +4,7 @@ PIGRA quiescent current at no load, enabled, disabled and without VDDD
 * ----------------------------------------------------------------------------
 * EN rises at 5 us. Currents are averaged once each state has settled.
 .include benches/harness.inc
-.include benches/offpoint.inc
+.include benches/dcpoint.inc
 
 .control
 set vce_run = 0

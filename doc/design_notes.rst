@@ -238,7 +238,12 @@ fades a 44 uA current into VB on a 1/25 copy of the mirror current into
 4 pF. The start-up bench with the extracted core (commit b103777) gave peaks
 of 1.500 to 1.501 V and Vce of at most 1.22 V at every corner and both
 temperature ends. A charge copy of 1u/5u made the noise bench fall back at
-fast, 3.0 V, 27 C; the merged 2u/10u copy converges there. The review of
+fast, 3.0 V, 27 C; the merged 2u/10u copy converges there. A guess of the
+disabled state (G at VDDA, OUT at 0 V) for the start-up and iq decks cured
+one failed disabled operating point at tt, 85 C, but made their trim
+searches fall back at tt in the sign-off run of commit aea868f. Those decks
+now take the working-point guess of benches/dcpoint.inc, and the start-up
+and iq benches ran with no fallback at the three corners. The review of
 the change is findings 15 to 18 of doc/design_review.rst.
 
 2.12 Phase margin with no load, fast and hot

@@ -52,49 +52,64 @@ The macro has the following ports.
 
 ## 3. Results
 
-The table below is the `signoff run signoff/pigra.toml` of commit 963296c on 2026-12-24, on the schematic
-netlists with estimated wire loads, at the typical, slow and fast corners of the PIGRA specification. Its
-verdict was SIGNOFF OPEN: every row that failed is on the pending list. A rerun after the decks' nodesets
-were removed gave the same 154 figures to within 1e-4 of each. The trim row holds 30 fixed-seed
-mismatch samples. The last seven rows are the project's own.
+The first table below is the `signoff run signoff/pigra.toml` of `.ci/run` on a clean clone of commit
+aea868f on 2026-12-24, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
+simulated from its extracted layout and the other blocks from their schematics with estimated wire
+loads; the sign-off command labels such rows "on the schematic" because not every block is drawn. The
+verdict was SIGNOFF OPEN: every row that failed is on the pending list. The trim rows hold 30 fixed-seed
+mismatch samples. The rows after the real-number model and the logic are the project's own. Later
+commits changed the starting guess of the start-up and quiescent-current decks and no circuit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | 0.14779 | % | tt sample 15 | -0.14722 | 0.14779 | met on the schematic |
-| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 13.492 | ppm/C | fast | 7.1933 | 13.492 | met on the schematic |
-| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 83.486 | uVrms | slow temp=85 | 59.691 | 83.486 | met on the schematic |
-| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 56.643 | dB | slow temp=85 vdd=3.0 | 56.643 | 61.059 | met on the schematic |
-| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 55.306 | deg | fast temp=85 | 55.306 | 63.84 | met on the schematic |
-| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | 0.00010445 | % | slow temp=85 | -2.0702e-07 | 0.00010445 | met on the schematic |
-| Quiescent current from both supplies at no load, taken from a transient | at most 150 | 115.99 | uA | tt | 115.99 | 115.99 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 0.93221 | V | slow temp=-20 | 0.7036 | 0.93221 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50486 | V | slow | 0.50085 | 0.50486 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.64007 | V | fast | 0.58181 | 0.64007 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.6401 | V | fast temp=-20 | 0.50085 | 0.6401 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.64007 | V | fast temp=-20 | 0.50085 | 0.64007 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.58159 | V | slow temp=-20 vdd=3.0 | 0.50085 | 0.58159 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 1.0107 | V | fast temp=-20 | 0.7601 | 1.0107 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.91541 | V | slow | 0.71678 | 0.91541 | met on the schematic |
-| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 15.669 | dB | slow temp=85 vdd=3.0 | 15.669 | 18.39 | missed on the schematic (stretch) |
-| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 83.486 | uVrms | slow temp=85 | 59.691 | 83.486 | met on the schematic (stretch) |
-| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.15133 | % | tt vdd=3.0 | 0.15067 | 0.15133 | met on the schematic |
-| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.13533 | % | tt temp=-20 | -0.048 | 0.13533 | met on the schematic |
+| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | -0.14526 | % | tt sample 18 | -0.14526 | 0.14335 | met on the schematic |
+| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.2286 | ppm/C | fast | 5.4333 | 7.2286 | met on the schematic |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 74.104 | uVrms | slow temp=85 | 54.642 | 74.104 | met on the schematic |
+| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 64.792 | dB | fast temp=85 vdd=3.0 | 64.792 | 87.091 | met on the schematic |
+| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 63.34 | deg | fast temp=85 | 63.34 | 65.549 | met on the schematic |
+| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.0035625 | % | slow temp=-20 | -0.0035625 | -1.2672e-08 | met on the schematic |
+| Quiescent current from both supplies at no load, taken from a transient | at most 150 | 119.54 | uA | tt | 119.54 | 119.54 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2185 | V | fast temp=-20 | 1.0102 | 1.2185 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50502 | V | slow | 0.50101 | 0.50502 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.63969 | V | fast | 0.58132 | 0.63969 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.63973 | V | fast temp=-20 | 0.50101 | 0.63973 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.63969 | V | fast temp=-20 | 0.50101 | 0.63969 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.5811 | V | slow temp=-20 vdd=3.0 | 0.50101 | 0.5811 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 0.90345 | V | fast temp=-20 | 0.64262 | 0.90345 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.78476 | V | slow | 0.62091 | 0.78476 | met on the schematic |
+| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.726 | dB | slow temp=85 vdd=3.0 | 19.726 | 25.945 | missed on the schematic (stretch) |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 74.104 | uVrms | slow temp=85 | 54.642 | 74.104 | met on the schematic (stretch) |
+| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.10333 | % | tt vdd=3.0 | 0.10267 | 0.10333 | met on the schematic |
+| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.052667 | % | tt temp=85 | -0.019333 | 0.052667 | met on the schematic |
 | Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 |  | mV |  |  |  | not measured |
 | Self-checking bench of the control logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Output bits still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
-| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 16.454 | dB | fast temp=-20 | 16.454 | 16.857 | met on the schematic |
-| Loop phase margin with no load, only the 100 pF | at least 45 | 50.308 | deg | fast temp=85 | 50.308 | 60.186 | met on the schematic |
-| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.28686 |  | tt temp=-20 | 0.041957 | 0.28686 | met on the schematic |
-| Highest output during enable and supply start-up | at most 1.65 | 3.0444 | V | fast temp=-20 | 2.5405 | 3.0444 | missed on the schematic |
-| Supply current with EN low | at most 1 | 0.0018085 | uA | tt | 0.0018085 | 0.0018085 | met on the schematic |
-| Supply current with VDDA on and VDDD absent | at most 1 | 5.0963e-05 | uA | tt | 5.0963e-05 | 5.0963e-05 | met on the schematic |
-| Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6037e-08 | V | tt | 1.6037e-08 | 1.6037e-08 | met on the schematic |
+| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.437 | dB | fast temp=85 | 12.437 | 15.907 | met on the schematic |
+| Loop phase margin with no load, only the 100 pF | at least 45 | 53.474 | deg | fast temp=85 | 53.474 | 63.613 | met on the schematic |
+| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.28216 |  | fast temp=-20 | 0.065602 | 0.28216 | met on the schematic |
+| Highest output during enable and supply start-up | at most 1.65 | 1.5008 | V | tt temp=85 | 1.4997 | 1.5008 | met on the schematic |
+| Supply current with EN low | at most 1 | 0.0031492 | uA | tt | 0.0031492 | 0.0031492 | met on the schematic |
+| Supply current with VDDA on and VDDD absent | at most 1 | 5.1844e-05 | uA | tt | 5.1844e-05 | 5.1844e-05 | met on the schematic |
+| Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6026e-08 | V | tt | 1.6026e-08 | 1.6026e-08 | met on the schematic |
+| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.886e-06 | mV | tt sample 1 | 4.7197e-07 | 8.886e-06 | met on the schematic |
+| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 2.7589e-05 | mV | tt | 1.436e-05 | 2.7589e-05 | met on the schematic |
+| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.9322e-05 | mV | slow temp=-20 | 7.0423e-06 | 1.9322e-05 | met on the schematic |
+| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 2.3759e-05 | mV | fast temp=27 | 1.3893e-06 | 2.3759e-05 | met on the schematic |
+| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.1845e-05 | mV | slow temp=-20 vdd=3.0 | 2.7664e-07 | 1.1845e-05 | met on the schematic |
+
+The second table is the drawn core's own configuration from the same run. Its DRC had zero errors, its
+LVS matched, and the planted layout fault was caught. The row stays open on the pending list with a
+reason that starts with 'tool:'.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C, with pigra_core drawn and extracted | at least 45 | 63.34 | deg | fast temp=85 | 63.34 | 65.549 | met on the schematic |
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
-tools/plot_datasheet.py from the same run.
+tools/plot_datasheet.py from the same run of commit aea868f, with the core extracted.
 
 ![Trimmed output against temperature](doc/fig_tempco.png)
 
@@ -156,8 +171,11 @@ capacitance.
 pigra_start holds G at VDDA until the VCAS follower carries its current, which shows that the cascodes
 have headroom. A soft start then lets the loop bring OUT up from near 0 V: a current into VB, which the
 loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current charges 4 pF. The output
-reaches 1.5 V in about 25 us without overshoot, at enable and on a VDDA ramp with EN high, and meets
-1% of its final value within 50 us.
+rises to 1.5 V with no overshoot above 1.501 V, at enable and on a VDDA ramp with EN high, and is within
+1% of its final value 21 to 41 us after enable. The rise is not monotonic: G is released about 1 us after
+enable, before VB's filtered copy has caught up, and OUT can bump to 0.8 V before the soft start pulls it
+back. On a load release from 5 to 0.1 mA the output rises by up to 0.6 V, above the 1.65 V that start-up
+is held to; this is on the pending list.
 
 ### 5.4 HBT operating range
 
