@@ -160,7 +160,7 @@ The loop is shown in doc/fig_loop.png. Broken at the pass gate, its phase dips t
 that break. The divider break, the margins at every corner and the load-step transients show the closed
 loop settling.
 
-The loop crosses over near 85 kHz. In the loop bench of the run in section 3 (schematic), a 0.1 to 5 mA
+The loop crosses over near 85 kHz. In the loop bench of the first cut (commit 963296c, schematic), a 0.1 to 5 mA
 load step with 100 ns edges into the 100 pF load moves the output by -0.39 to -0.43 V, and the return step
 by +0.55 to +0.61 V, at the typical corner at both temperature ends, slow and cold, and fast and hot. The
 output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps must add output
