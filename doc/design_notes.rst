@@ -418,24 +418,85 @@ took 80 s a run (tt) and gave 58.1 degrees before Cbal.
 3. Crossings outside CI
 =======================
 
-The crossings of ``make crossings`` were run once on the schematic after the
-sign-off run of commit 963296c, with the design unchanged since. The table below
-lists what they printed.
+``make crossings`` was run once on commit 8f26439, with the core extracted
+(``signoff sim`` labels these figures "on the schematic"). It runs every bench
+at four crossings of the sign-off corners, which are listed in the table below.
+It took 13 minutes on 8 cores, and no run folder fell back to the transient
+operating point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 20 80
 
    * - Crossing
-     - Result
-   * - regulation, fast corner at 3.0 V, -20 and 85 C
-     - output error -0.056 to +0.081 %, Vce at most 0.58 V
-   * - loop, fast corner at 3.0 V, -20 and 85 C
-     - phase margin at least 57.3 degrees at the divider break
-   * - start-up, fast corner at 3.0 V, -20 and 85 C
-     - settled at 50 us; peak 2.54 to 2.72 V, over the project's own 1.65 V
-   * - PSRR, slow corner at 3.0 V and 85 C, 5 mA
-     - 56.6 dB at 1 kHz, 15.7 dB at 100 kHz
+     - Settings
+   * - fast
+     - ff, bcs passives and HBT, 3.0 V, -20 and 85 C
+   * - slow
+     - ss, wcs passives and HBT, 3.0 and 3.6 V, 85 C
+   * - ss_bcs
+     - ss, bcs resistors and capacitors, wcs HBT, 3.0 V, 85 C
+   * - ff_wcs
+     - ff, wcs resistors and capacitors, bcs HBT, 3.6 V, -20 C
 
-The passives against the transistors (wcs resistors with ff transistors and the
-reverse) were not run.
+Every row was met at every crossing except the two listed below. The worst
+figures of the other rows are in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Row
+     - Worst
+     - Crossing
+   * - Tempco
+     - 8.2 ppm/C
+     - fast, 3.0 V
+   * - Output error over corners
+     - +0.103 %
+     - ff_wcs
+   * - Output noise
+     - 74.1 uVrms
+     - slow, 85 C
+   * - PSRR at 1 kHz
+     - 62.1 dB
+     - ss_bcs
+   * - Phase margin, 0.1 to 5 mA
+     - 61.6 degrees
+     - ss_bcs
+   * - Phase margin, no load
+     - 53.3 degrees
+     - fast, 85 C
+   * - Gain margin
+     - 13.6 dB
+     - fast, 85 C
+   * - Start-up peak
+     - 1.502 V
+     - ff_wcs
+   * - Vce at start-up
+     - 1.27 V
+     - ff_wcs
+   * - Iq
+     - 139.4 uA
+     - fast, 3.0 V
+   * - DC point against a 10 us transient
+     - 2.8e-5 mV
+     - ff_wcs
+
+The misses are these:
+
+- Start-up settling at ff_wcs, -20 C: OUT was 38.9 % short of its final value
+  50 us after enable at 0.1 mA, and 4.2 % short at 5 mA. The supply ramp
+  settled. A rerun of the 0.1 mA case with the start-up nodes saved showed the
+  cause. The cascodes were ready at 6 us, and the soft start then lowered VB
+  as planned, but the loop did not take over. The pair starved while VB fell
+  from 1.39 V to 0.57 V, so the mirror's copy charged SSN only slowly, and G
+  stayed at VDDA. The kick's sense transistor releases at VB of about 0.57 V.
+  That is below the pair's turn-on at -20 C, and at ff its threshold is at
+  its lowest, so there is a dead band between the two. OUT started to rise
+  only at 45 us, when VB reached the kick's threshold, and was within 0.1 % at 80 us.
+  It stands in signoff/pending as startup_settling_ff_wcs. No fix has been
+  tried yet. The kick's threshold can't simply be raised, because the kick
+  must stay off at VB of 1.04 V at ss and -20 C.
+- PSRR at 100 kHz, the stretch row, read 19.7 to 25.6 dB, as at the sign-off
+  corners (2.15).
