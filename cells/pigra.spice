@@ -11,7 +11,7 @@ XLS VDDD VDDA VSS EN TRIM0 TRIM1 TRIM2 ENH ENB T0 T1 T2 pigra_ls
 XCORE FB C1 C2 VB T0 T1 T2 VSS pigra_core
 XAMP VDDA VSS C1 C2 D GA OUT VCAS NB pigra_amp
 XBIAS VDDA VSS D VB NB VCAS ENH ENB C1 C2 FD pigra_bias
-XSTART VDDA VSS D VB ENH ENB VCAS FD GP pigra_start
+XSTART VDDA VSS D VB NB ENH ENB VCAS FD GP pigra_start
 XPASS VDDA VSS GP OUT ENH ENB pigra_pass
 
 * ---- Estimated wire loads ----

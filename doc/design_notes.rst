@@ -415,6 +415,47 @@ layout/pigra_core_pex.py adds selft=0 and drops the shorted dummies, as LVS
 drops them, and both configurations simulate its output. The loop bench on it
 took 80 s a run (tt) and gave 58.1 degrees before Cbal.
 
+2.18 Start-up dead band at the crossings
+---------------------------------------
+
+At ff with wcs resistors and capacitors, bcs HBT, 3.6 V and -20 C, OUT
+was 38.9 % short of its final value 50 us after enable (section 3). A
+rerun of the 0.1 mA case with the start-up nodes saved showed the cause.
+The cascodes were ready at 6 us. While MSS held VB above its working point,
+the loop drove X to 0.7 V, so MP3 held G at VDDA. When MSS faded and VB fell
+below the working point, the pair's error current was too small to lift X
+off its 16 pF. VB then sank from 1.39 to 0.57 V with the pair nearly off.
+The kick sensed VB and released at about 0.57 V. That is below the pair's
+turn-on at -20 C, and it is lowest at ff, so the kick stayed off until 45 us.
+
+The kick's sense transistor now takes its gate from NB, a 1/8 copy of the
+mirror current, and releases S once Q2 carries 3.6 uA. The kick then holds D
+at that current until the pair exceeds it, and MP2 lifts X. In steady state
+the pair carries about 10 uA, S rests near 0.14 V and the kick is off. The
+start-up bench with the extracted core (tt, slow and fast at -20 and 85 C,
+and ff_wcs at -20 C) gave the results in the table below, each the worst of enable at 0.1 and
+5 mA and the supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Before
+     - With the NB sense
+   * - ff_wcs, -20 C, time to 1 %
+     - 38.9 % short at 50 us
+     - 44.1 us
+   * - slow, -20 C, time to 1 %
+     - 40.5 us at 0.1 mA
+     - 40.7 us
+   * - Peak OUT, every case
+     - 1.5016 V
+     - 1.5016 V
+   * - Vce at start-up, every case
+     - 1.27 V
+     - 1.27 V
+
 3. Crossings outside CI
 =======================
 
@@ -487,16 +528,8 @@ The misses are these:
 
 - Start-up settling at ff_wcs, -20 C: OUT was 38.9 % short of its final value
   50 us after enable at 0.1 mA, and 4.2 % short at 5 mA. The supply ramp
-  settled. A rerun of the 0.1 mA case with the start-up nodes saved showed the
-  cause. The cascodes were ready at 6 us, and the soft start then lowered VB
-  as planned, but the loop did not take over. The pair starved while VB fell
-  from 1.39 V to 0.57 V, so the mirror's copy charged SSN only slowly, and G
-  stayed at VDDA. The kick's sense transistor releases at VB of about 0.57 V.
-  That is below the pair's turn-on at -20 C, and at ff its threshold is at
-  its lowest, so there is a dead band between the two. OUT started to rise
-  only at 45 us, when VB reached the kick's threshold, and was within 0.1 % at 80 us.
-  It stands in signoff/pending as startup_settling_ff_wcs. No fix has been
-  tried yet. The kick's threshold can't simply be raised, because the kick
-  must stay off at VB of 1.04 V at ss and -20 C.
+  settled. The cause and the fix are in 2.18. With the fix, the start-up
+  bench at ff_wcs, -20 C gave -0.006 %, and the case stays in
+  ``make crossings``.
 - PSRR at 100 kHz, the stretch row, read 19.7 to 25.6 dB, as at the sign-off
   corners (2.15).

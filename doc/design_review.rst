@@ -178,8 +178,11 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        40.5 us after EN against the 50 us row, because MSS parks VB above the
        kick's threshold while the pair is barely on.
      - Eroding
-     - None yet. A larger copy ratio at SSN or a lower kick threshold.
-     - startup bench (startup_settling)
+     - The kick senses the pair's current at NB instead of VB, so it acts
+       until Q2 carries 3.6 uA (design notes 2.18). The same dead band
+       failed at ff with wcs passives, -20 C, and now settles in 44.1 us.
+       At slow, -20 C the time stays 40.7 us, set by the fade of MSS.
+     - startup bench (startup_settling); make crossings for ff_wcs
    * - 18
      - Review of the soft start: a VDDA dip to 2.0 V for 5 us with EN high
        leaves SSN below VDDA, and OUT falls 86 mV on recovery.
