@@ -425,16 +425,17 @@ The cascodes were ready at 6 us. While MSS held VB above its working point,
 the loop drove X to 0.7 V, so MP3 held G at VDDA. When MSS faded and VB fell
 below the working point, the pair's error current was too small to lift X
 off its 16 pF. VB then sank from 1.39 to 0.57 V with the pair nearly off.
-The kick sensed VB and released at about 0.57 V. That is below the pair's
-turn-on at -20 C, and it is lowest at ff, so the kick stayed off until 45 us.
+The kick sensed VB and stayed off while VB was above about 0.57 V. That
+threshold is below the pair's turn-on at -20 C and lowest at ff, so the kick
+came on only at 45 us.
 
 The kick's sense transistor now takes its gate from NB, a 1/8 copy of the
 mirror current, and releases S once Q2 carries 3.6 uA. The kick then holds D
 at that current until the pair exceeds it, and MP2 lifts X. In steady state
-the pair carries about 10 uA, S rests near 0.14 V and the kick is off. The
-start-up bench with the extracted core (tt, slow and fast at -20 and 85 C,
-and ff_wcs at -20 C) gave the results in the table below, each the worst of enable at 0.1 and
-5 mA and the supply ramp.
+the pair carries about 10 uA, S rests near 0.14 V (ff_wcs, -20 C) and the
+kick is off. The start-up bench with the extracted core (tt, slow and fast at
+-20 and 85 C, and ff_wcs at -20 C) gave the results in the table below, each
+the worst of enable at 0.1 and 5 mA and the supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -459,11 +460,8 @@ and ff_wcs at -20 C) gave the results in the table below, each the worst of enab
 3. Crossings outside CI
 =======================
 
-``make crossings`` was run once on commit 8f26439, with the core extracted
-(``signoff sim`` labels these figures "on the schematic"). It runs every bench
-at four crossings of the sign-off corners, which are listed in the table below.
-It took 13 minutes on 8 cores, and no run folder fell back to the transient
-operating point.
+``make crossings`` runs every bench at four crossings of the sign-off
+corners, which are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -480,8 +478,16 @@ operating point.
    * - ff_wcs
      - ff, wcs resistors and capacitors, bcs HBT, 3.6 V, -20 C
 
-Every row was met at every crossing except the two listed below. The worst
-figures of the other rows are in the next table.
+It was first run on commit 8f26439, with the core extracted (``signoff sim``
+labels these figures "on the schematic"). Every row was met except start-up
+settling at ff_wcs, where OUT was 38.9 % short of its final value 50 us after
+enable at 0.1 mA and 4.2 % short at 5 mA. The cause and the fix are in 2.18.
+
+After the fix it was run again on commit 9da5ac5. It took 13 minutes on 8
+cores, no run folder fell back to the transient operating point, and every
+row was met at every crossing except psrr_100k, the stretch row, which read
+19.7 to 25.6 dB as at the sign-off corners (2.15). The worst figures are in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -506,11 +512,14 @@ figures of the other rows are in the next table.
      - 61.6 degrees
      - ss_bcs
    * - Phase margin, no load
-     - 53.3 degrees
+     - 52.8 degrees
      - fast, 85 C
    * - Gain margin
-     - 13.6 dB
+     - 13.7 dB
      - fast, 85 C
+   * - Start-up settling, time to 1 %
+     - 44.1 us
+     - ff_wcs
    * - Start-up peak
      - 1.502 V
      - ff_wcs
@@ -523,13 +532,3 @@ figures of the other rows are in the next table.
    * - DC point against a 10 us transient
      - 2.8e-5 mV
      - ff_wcs
-
-The misses are these:
-
-- Start-up settling at ff_wcs, -20 C: OUT was 38.9 % short of its final value
-  50 us after enable at 0.1 mA, and 4.2 % short at 5 mA. The supply ramp
-  settled. The cause and the fix are in 2.18. With the fix, the start-up
-  bench at ff_wcs, -20 C gave -0.006 %, and the case stays in
-  ``make crossings``.
-- PSRR at 100 kHz, the stretch row, read 19.7 to 25.6 dB, as at the sign-off
-  corners (2.15).
