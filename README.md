@@ -53,32 +53,31 @@ The macro has the following ports.
 ## 3. Results
 
 The first table below is the `signoff run signoff/pigra.toml` of `.ci/run` on a clean clone of commit
-aea868f on 2026-12-24, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
+28c5d15 on 2026-12-24, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
 simulated from its extracted layout and the other blocks from their schematics with estimated wire
 loads; the sign-off command labels such rows "on the schematic" because not every block is drawn. The
 verdict was SIGNOFF OPEN: every row that failed is on the pending list. The trim rows hold 30 fixed-seed
-mismatch samples. The rows after the real-number model and the logic are the project's own. Later
-commits changed the starting guess of the start-up and quiescent-current decks and no circuit.
+mismatch samples. The rows after the real-number model and the logic are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | -0.14526 | % | tt sample 18 | -0.14526 | 0.14335 | met on the schematic |
-| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.2286 | ppm/C | fast | 5.4333 | 7.2286 | met on the schematic |
-| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 74.104 | uVrms | slow temp=85 | 54.642 | 74.104 | met on the schematic |
-| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 64.792 | dB | fast temp=85 vdd=3.0 | 64.792 | 87.091 | met on the schematic |
-| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 63.34 | deg | fast temp=85 | 63.34 | 65.549 | met on the schematic |
-| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.0035625 | % | slow temp=-20 | -0.0035625 | -1.2672e-08 | met on the schematic |
+| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.2284 | ppm/C | fast | 5.4332 | 7.2284 | met on the schematic |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic |
+| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 64.791 | dB | fast temp=85 vdd=3.0 | 64.791 | 87.092 | met on the schematic |
+| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met on the schematic |
+| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.0065597 | % | slow temp=-20 | -0.0065597 | -8.8944e-09 | met on the schematic |
 | Quiescent current from both supplies at no load, taken from a transient | at most 150 | 119.54 | uA | tt | 119.54 | 119.54 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2185 | V | fast temp=-20 | 1.0102 | 1.2185 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2202 | V | fast temp=-20 | 1.0112 | 1.2202 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50502 | V | slow | 0.50101 | 0.50502 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.63969 | V | fast | 0.58132 | 0.63969 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.63973 | V | fast temp=-20 | 0.50101 | 0.63973 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.63969 | V | fast temp=-20 | 0.50101 | 0.63969 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.5811 | V | slow temp=-20 vdd=3.0 | 0.50101 | 0.5811 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 0.90345 | V | fast temp=-20 | 0.64262 | 0.90345 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.78476 | V | slow | 0.62091 | 0.78476 | met on the schematic |
-| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.726 | dB | slow temp=85 vdd=3.0 | 19.726 | 25.945 | missed on the schematic (stretch) |
-| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 74.104 | uVrms | slow temp=85 | 54.642 | 74.104 | met on the schematic (stretch) |
+| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 0.90724 | V | fast temp=-20 | 0.64663 | 0.90724 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.78487 | V | slow | 0.62086 | 0.78487 | met on the schematic |
+| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.732 | dB | slow temp=85 vdd=3.0 | 19.732 | 25.948 | missed on the schematic (stretch) |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic (stretch) |
 | Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.10333 | % | tt vdd=3.0 | 0.10267 | 0.10333 | met on the schematic |
 | Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.052667 | % | tt temp=85 | -0.019333 | 0.052667 | met on the schematic |
 | Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 |  | mV |  |  |  | not measured |
@@ -87,18 +86,18 @@ commits changed the starting guess of the start-up and quiescent-current decks a
 | Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
-| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.437 | dB | fast temp=85 | 12.437 | 15.907 | met on the schematic |
-| Loop phase margin with no load, only the 100 pF | at least 45 | 53.474 | deg | fast temp=85 | 53.474 | 63.613 | met on the schematic |
-| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.28216 |  | fast temp=-20 | 0.065602 | 0.28216 | met on the schematic |
+| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.475 | dB | fast temp=85 | 12.475 | 15.955 | met on the schematic |
+| Loop phase margin with no load, only the 100 pF | at least 45 | 53.014 | deg | fast temp=85 | 53.014 | 63.187 | met on the schematic |
+| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.26871 |  | fast temp=-20 | 0.06485 | 0.26871 | met on the schematic |
 | Highest output during enable and supply start-up | at most 1.65 | 1.5008 | V | tt temp=85 | 1.4997 | 1.5008 | met on the schematic |
 | Supply current with EN low | at most 1 | 0.0031492 | uA | tt | 0.0031492 | 0.0031492 | met on the schematic |
-| Supply current with VDDA on and VDDD absent | at most 1 | 5.1844e-05 | uA | tt | 5.1844e-05 | 5.1844e-05 | met on the schematic |
+| Supply current with VDDA on and VDDD absent | at most 1 | 5.1852e-05 | uA | tt | 5.1852e-05 | 5.1852e-05 | met on the schematic |
 | Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6026e-08 | V | tt | 1.6026e-08 | 1.6026e-08 | met on the schematic |
-| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.886e-06 | mV | tt sample 1 | 4.7197e-07 | 8.886e-06 | met on the schematic |
-| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 2.7589e-05 | mV | tt | 1.436e-05 | 2.7589e-05 | met on the schematic |
-| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.9322e-05 | mV | slow temp=-20 | 7.0423e-06 | 1.9322e-05 | met on the schematic |
-| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 2.3759e-05 | mV | fast temp=27 | 1.3893e-06 | 2.3759e-05 | met on the schematic |
-| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.1845e-05 | mV | slow temp=-20 vdd=3.0 | 2.7664e-07 | 1.1845e-05 | met on the schematic |
+| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.0237e-06 | mV | tt sample 1 | 9.671e-07 | 8.0237e-06 | met on the schematic |
+| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 2.1251e-05 | mV | slow | 1.6494e-05 | 2.1251e-05 | met on the schematic |
+| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.7969e-05 | mV | tt temp=-20 | 8.5491e-06 | 1.7969e-05 | met on the schematic |
+| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 2.0127e-05 | mV | fast temp=27 | 4.0747e-07 | 2.0127e-05 | met on the schematic |
+| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.2106e-05 | mV | slow temp=-20 vdd=3.0 | 4.8825e-06 | 1.2106e-05 | met on the schematic |
 
 The second table is the drawn core's own configuration from the same run. Its DRC had zero errors, its
 LVS matched, and the planted layout fault was caught. The row stays open on the pending list with a
@@ -106,10 +105,10 @@ reason that starts with 'tool:'.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C, with pigra_core drawn and extracted | at least 45 | 63.34 | deg | fast temp=85 | 63.34 | 65.549 | met on the schematic |
+| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C, with pigra_core drawn and extracted | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met on the schematic |
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
-tools/plot_datasheet.py from the same run of commit aea868f, with the core extracted.
+tools/plot_datasheet.py from the same run of commit 28c5d15, with the core extracted.
 
 ![Trimmed output against temperature](doc/fig_tempco.png)
 
@@ -170,12 +169,19 @@ capacitance.
 
 pigra_start holds G at VDDA until the VCAS follower carries its current, which shows that the cascodes
 have headroom. A soft start then lets the loop bring OUT up from near 0 V: a current into VB, which the
-loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current charges 4 pF. The output
-rises to 1.5 V with no overshoot above 1.501 V, at enable and on a VDDA ramp with EN high, and is within
-1% of its final value 21 to 41 us after enable. The rise is not monotonic: G is released about 1 us after
-enable, before VB's filtered copy has caught up, and OUT can bump to 0.8 V before the soft start pulls it
-back. On a load release from 5 to 0.1 mA the output rises by up to 0.6 V, above the 1.65 V that start-up
-is held to; this is on the pending list.
+loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current charges 4 pF. While the
+pair's Q2 carries less than 3.6 uA, which a 1/8 copy of NB senses, a kick of up to 8 uA pulls D, so the
+second stage always has current to pull G down. The output rises to 1.5 V with no overshoot above
+1.502 V, at enable and on a VDDA ramp with EN high, and is within 1% of its final value 22 to 41 us after
+enable. The rise is not monotonic: G is released about 1 us after enable, before VB's filtered copy has
+caught up, and OUT can bump to 0.8 V before the soft start pulls it back. On a load release from 5 to
+0.1 mA the output rises by up to 0.6 V, above the 1.65 V that start-up is held to; this is on the pending
+list.
+
+The crossings of `make crossings` (doc/design_notes.rst, section 3) were run on commit 9da5ac5 with the
+core extracted. At ff with wcs resistors and capacitors, bcs HBT, 3.6 V and -20 C, the output settled
+within 1% in 44.1 us, the longest of any case. Every other row was met at the four crossings except the
+stretch row psrr_100k.
 
 ### 5.4 HBT operating range
 
@@ -199,7 +205,8 @@ selft=1, so layout/pigra_core_pex.py sets selft=0 again and drops the shorted du
   ground, and VB is filtered at the follower's gate.
 - Cbal (24 pF, C1 to VSS) matches Cm1, for supply rejection at 1 kHz.
 - The divider is 19/43 units and draws 13 uA, to centre the trim.
-- pigra_start also holds the soft start and the hold of G, so it has ports VCAS, FD and G.
+- pigra_start also holds the soft start and the hold of G, and its kick senses the mirror current at NB,
+  so it has ports NB, VCAS, FD and G.
 
 ### 5.6 Drawn core
 
