@@ -457,6 +457,41 @@ the worst of enable at 0.1 and 5 mA and the supply ramp.
      - 1.27 V
      - 1.27 V
 
+2.19 Load release
+-----------------
+
+On a 5 to 0.1 mA load release with 100 ns edges, OUT rises by about 0.6 V,
+to 2.14 V at slow and 85 C. MPASS carries 5 mA with about 0.8 V of
+overdrive, and G follows OUT through Cm2 and MPASS's own Cgd, so MPASS
+turns off only once OUT has lifted G by most of that overdrive. The loop
+crosses over near 85 kHz and can't act within the 10 ns in which 4.9 mA
+charges 100 pF by 0.5 V. The cases below were run by hand on a copy of the
+loop bench's deck (slow, 85 C, trim code 2), with the extracted core, from
+the crossings run of commit 8f26439.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Highest OUT on the release
+   * - Bench as it is, 100 ns edges
+     - 2.14 V
+   * - An NMOS of 400 um / 0.45 um from OUT to VSS, its gate coupled to OUT
+       by 3 pF and biased 4.5 uA below threshold through 500 kOhm
+     - 1.87 V
+   * - No clamp, 1 us edges
+     - 1.88 V
+   * - No clamp, 5 us edges
+     - 1.57 V
+
+The clamp's gate followed OUT to within 10 %, but 5 mA at 0.15 V above its
+idle point needs an idle current of 50 to 150 uA, in strong or weak
+inversion alike. The Iq row leaves about 30 uA at the typical corner, so the
+clamp was not kept. At that corner a load that changes over 5 us kept OUT below
+1.65 V, and the README states it; the other corners were not run. The case stays on the pending list as
+load_release_peak.
+
 3. Crossings outside CI
 =======================
 
