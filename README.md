@@ -163,7 +163,9 @@ The loop crosses over near 85 kHz. In the loop bench of the first cut (commit 96
 load step with 100 ns edges into the 100 pF load moves the output by -0.39 to -0.43 V, and the return step
 by +0.55 to +0.61 V, at the typical corner at both temperature ends, slow and cold, and fast and hot. The
 output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps must add output
-capacitance.
+capacitance or slow the load's edges. In a hand run of the loop bench's deck at the slow corner and 85 C
+(extracted core, commit 8f26439), the release peak was 2.14 V with 100 ns edges, 1.88 V with 1 us edges
+and 1.57 V with 5 us edges (doc/design_notes.rst, 2.19).
 
 ### 5.3 Start-up
 
