@@ -465,32 +465,51 @@ to 2.14 V at slow and 85 C. MPASS carries 5 mA with about 0.8 V of
 overdrive, and G follows OUT through Cm2 and MPASS's own Cgd, so MPASS
 turns off only once OUT has lifted G by most of that overdrive. The loop
 crosses over near 85 kHz and can't act within the 10 ns in which 4.9 mA
-charges 100 pF by 0.5 V. The cases below were run by hand on a copy of the
-loop bench's deck (slow, 85 C, trim code 2), with the extracted core, from
-the crossings run of commit 8f26439.
+charges 100 pF by 0.5 V. The loop bench prints the highest output after
+each edge (peak_1_v, peak_2_v and loadstep_peak_v).
+
+The attempts are listed in the table below. The first five were run by hand
+on a copy of the loop bench's deck (trim code 2 at slow, 5 at fast), with
+the extracted core. The last ones went through the loop bench and then
+``signoff run`` on a branch, and a review of the pull-up is findings 19 to
+25 of doc/design_review.rst.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 55 45
 
-   * - Case
-     - Highest OUT on the release
-   * - Bench as it is, 100 ns edges
-     - 2.14 V
+   * - Attempt
+     - Result
+   * - None, 100 ns edges (slower edges: 1.88 V at 1 us, 1.57 V at 5 us)
+     - 2.14 V, slow, 85 C
    * - An NMOS of 400 um / 0.45 um from OUT to VSS, its gate coupled to OUT
        by 3 pF and biased 4.5 uA below threshold through 500 kOhm
-     - 1.87 V
-   * - No clamp, 1 us edges
-     - 1.88 V
-   * - No clamp, 5 us edges
-     - 1.57 V
+     - 1.87 V, slow, 85 C. To sink 5 mA within 0.15 V it would need 50 to
+       150 uA of idle current, beyond the Iq row.
+   * - Release pull-up: a detector XMDT coupled to OUT by 2 pF and biased
+       near threshold by a replica pulls GD down, and a PMOS XMGP lifts G.
+       Detector and replica at 0.45 um
+     - 1.57 V, slow, 85 C, but at ff, 85 C the detector's drain at VDDA
+       raised its idle current, XMGP turned on and OUT stayed at 0 V
+   * - As above, detector and replica at 0.6 um, XMGP 40 um
+     - 1.63 V, slow, 85 C, and at most 1.625 V on the loop bench at every
+       corner. The review found an undershoot of 0.77 of the peak at fast,
+       85 C (ring-down row missed), and a start-up overshoot to 1.69 V at
+       fast, -20 C, because the detector fired on the soft start's ramp.
+   * - As above, XMGP 10 um, GD held at VDDA until the soft start ends
+     - Start-up at fast, at slow, -20 C and at ff_wcs, -20 C as before the
+       pull-up. Undershoot of 0.63 of the peak at fast, -20 C.
+   * - As above, XMGP 5 um
+     - 1.629 V at slow, 85 C in a hand run, but ``signoff run`` missed the
+       ring-down row at slow, -20 C (0.99), and one trim sample's DC point
+       fell back to the transient one and chose a code 0.508 % off
 
-The clamp's gate followed OUT to within 10 %, but 5 mA at 0.15 V above its
-idle point needs an idle current of 50 to 150 uA, in strong or weak
-inversion alike. The Iq row leaves about 30 uA at the typical corner, so the
-clamp was not kept. At that corner a load that changes over 5 us kept OUT below
-1.65 V, and the README states it; the other corners were not run. The case stays on the pending list as
-load_release_peak.
+The pull-up was not kept. A detector that sees a 0.1 V rise in 10 ns sits
+so close to its threshold that the corners move it by a factor of three,
+and the pull-up's strength that holds the peak at slow, 85 C overshoots G
+at -20 C. The case stays on the pending list as load_release_peak, at
+2.14 V. A load that changes over 5 us or more holds OUT below 1.65 V at
+slow, 85 C; the other corners were not run with slower edges.
 
 3. Crossings outside CI
 =======================

@@ -162,9 +162,10 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        the fade lifts OUT from 1.31 to 1.87 V; in steady state the release
        step is +0.55 to +0.61 V. The 1.65 V row covers start-up only.
      - Caveat
-     - None yet. A peak row on the loop bench's load step, with more output
-       capacitance or a clamp, is needed to hold 1.65 V on a load release.
-     - not covered; listed in signoff/pending
+     - Five attempts, among them a release pull-up on the pass gate, are in
+       design notes 2.19; none was kept. Findings 19 to 25 are the review
+       of the pull-up.
+     - loop bench (loadstep_peak_v, printed); listed in signoff/pending
    * - 16
      - Review of the soft start, fast, -20 C, 3.6 V: the ready detector
        compares VCAS with VBF, which lags VB by 0.8 us, so G is released
@@ -189,3 +190,50 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Caveat
      - None. The dip lies outside the 3.0 to 3.6 V range.
      - not covered
+   * - 19
+     - Review of the release pull-up (XMGP 40 um), fast, -20 C: the
+       detector took the soft start's ramp for a release, XMGP drove G
+       against the kick and OUT overshot to 1.690 V at 0.1 mA enable.
+     - Breaking
+     - A PMOS holding GD at VDDA until the soft start ended cured it. The
+       pull-up was not kept (design notes 2.19).
+     - startup bench (startup_overshoot), on the branch
+   * - 20
+     - As 19 at ff with wcs passives, -20 C: OUT 42.5 % short 50 us after
+       enable, peak 1.682 V.
+     - Breaking
+     - As 19.
+     - startup bench at ff_wcs, on the branch
+   * - 21
+     - Review of the release pull-up (XMGP 40 um), fast, 85 C, load step:
+       after the 1.567 V peak OUT fell to 1.448 V, a ring ratio of 0.77.
+     - Breaking
+     - XMGP of 10 um gave 0.63 at fast, -20 C, and 5 um gave 0.99 at slow,
+       -20 C. The pull-up was not kept.
+     - loop bench (load_step_ringdown), on the branch
+   * - 22
+     - Review, fast, 85 C: the pull-up fires on the recovery after the 0.1
+       to 5 mA step and lengthens settling to 5 mV from 3.0 to 4.3 us.
+     - Eroding
+     - The pull-up was not kept.
+     - none
+   * - 23
+     - Review, slow, -20 C, 0.1 mA enable: with the pull-up active during
+       the soft start, OUT fell from 1.335 to 1.260 V on the way up.
+     - Eroding
+     - As 19.
+     - none
+   * - 24
+     - Review, every corner: GD rests 0.21 to 0.43 V below VDDA, and XMDT
+       carries 2.2 to 7.3 uA against 1.8 uA set by the replica. XMGP leaks
+       up to 0.4 uA into G at fast, 85 C.
+     - Caveat
+     - This spread is why no strength of XMGP served every corner. The
+       pull-up was not kept.
+     - none
+   * - 25
+     - Review, ff with wcs passives, -20 C: singular matrix at K while
+       disabled, because KB and K carried no current.
+     - Caveat
+     - The pull-up was not kept.
+     - none

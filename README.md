@@ -165,7 +165,8 @@ by +0.55 to +0.61 V, at the typical corner at both temperature ends, slow and co
 output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps must add output
 capacitance or slow the load's edges. In a hand run of the loop bench's deck at the slow corner and 85 C
 (extracted core, commit 8f26439), the release peak was 2.14 V with 100 ns edges, 1.88 V with 1 us edges
-and 1.57 V with 5 us edges (doc/design_notes.rst, 2.19).
+and 1.57 V with 5 us edges. A clamp on OUT and a pull-up on the pass gate were tried and not kept
+(doc/design_notes.rst, 2.19). The loop bench prints the highest output after each edge.
 
 ### 5.3 Start-up
 
