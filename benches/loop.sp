@@ -1,6 +1,6 @@
 PIGRA loop: stability at the pass gate and at the divider, and a load step
 * ----------------------------------------------------------------------------
-* loop.sp : loop gain, phase and gain margin, load-step ring-down
+* loop.sp : loop gain and margins, load-step ring-down and peak
 * ----------------------------------------------------------------------------
 * Every loop through the amplifier (Cm1 through the mirror, the divider) passes
 * the gate break, while Cm2's local loop stays on the pass side. The divider
@@ -35,6 +35,7 @@ XSTEP out_step stepg 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 ad=17p as=18.7p pd=11
 set wr_singlescale
 set wr_vecnames
 set vce_run = 0
+set vout_peak = 0
 source benches/lib/trim_search.ctl
 
 * ---- Operating points ----
@@ -72,10 +73,12 @@ alterparam iload = 100u
 reset
 tran 20n 60u
 source benches/lib/vce.ctl
+source benches/lib/peak.ctl
 let stepn = v(stepg) / 3.3
 wrdata loadstep.dat v(out) stepn
 
 echo "trim_code = $trim_best"
 echo "vce_max_v = $vce_run"
+echo "loadstep_peak_v = $vout_peak"
 .endc
 .end

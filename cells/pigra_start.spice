@@ -7,7 +7,7 @@
 * ---- Sense ----
 * weak pull-up, on only while enabled: about 0.45 uA
 XMSP S ENB VDDA VDDA sg13_hv_pmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 1/8 copy of the NB diode: pulls S low once the pair's Q2 carries 3.6 uA,
+* 1/8 copy of the NB diode: pulls S low once the pair's Q2 carries about 3.6 uA,
 * so the kick holds D at that current until the pair itself exceeds it
 XMSN S NB VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMSD S ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

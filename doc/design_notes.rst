@@ -326,6 +326,20 @@ which the op_confirmed_trim row caught in the sign-off run. With VCAS added
 to the guess the same sample converged by Newton and chose the same code 4
 with a step of 4.55 mV; the 300 samples were not run again.
 
+``make trim300`` was run again on commit 24d2087, after the soft start's
+2u/10u copy, Cbal and the kick's NB sense had landed. Seven of the 300
+samples (52, 115, 129, 178, 202, 242 and 260) fell back to the transient
+operating point. The op_confirmed_trim row caught all seven (8 to 653 mV),
+and four of them (52, 178, 242 and 260) chose codes that left the output
+43 % low. In sample 52 the fallback's point has SSN at 1.03 V and OUT at
+0.85 V, so the fallback stopped in the middle of the soft start. The same
+sample failed in the same way with the kick's old VB sense, and neither a
+guess at NB, S or SSN nor itl1 = 1000 let Newton converge. The 293 others
+chose codes 1 to 7 (8, 43, 89, 84, 45, 21 and 3 samples), with a mean of
+3.65 and a sigma of 1.24 codes, and lay within -0.156 to +0.154 % after
+trim. The seven misses stand in signoff/pending as trim300_fallback. The
+30 samples of the sign-off run do not include them.
+
 2.15 Supply rejection at 1 kHz
 ------------------------------
 
@@ -430,8 +444,11 @@ threshold is below the pair's turn-on at -20 C and lowest at ff, so the kick
 came on only at 45 us.
 
 The kick's sense transistor now takes its gate from NB, a 1/8 copy of the
-mirror current, and releases S once Q2 carries 3.6 uA. The kick then holds D
-at that current until the pair exceeds it, and MP2 lifts X. In steady state
+mirror current, and releases S once Q2 carries about 3.6 uA (5.4 uA at
+ff_wcs, -20 C, where XMSP's pull-up is stronger). The kick then holds D
+near that current until the pair exceeds it, and MP2 lifts X. Where the
+kick's own 8 uA falls short of the threshold (about 4.9 uA at ff, -20 C)
+it simply stays on until the pair takes over. In steady state
 the pair carries about 10 uA, S rests near 0.14 V (ff_wcs, -20 C) and the
 kick is off. The start-up bench with the extracted core (tt, slow and fast at
 -20 and 85 C, and ff_wcs at -20 C) gave the results in the table below, each
@@ -465,14 +482,14 @@ to 2.14 V at slow and 85 C. MPASS carries 5 mA with about 0.8 V of
 overdrive, and G follows OUT through Cm2 and MPASS's own Cgd, so MPASS
 turns off only once OUT has lifted G by most of that overdrive. The loop
 crosses over near 85 kHz and can't act within the 10 ns in which 4.9 mA
-charges 100 pF by 0.5 V. The loop bench prints the highest output after
-each edge (peak_1_v, peak_2_v and loadstep_peak_v).
+charges 100 pF by 0.5 V. The loop bench prints the highest output over the
+step and its release (loadstep_peak_v).
 
-The attempts are listed in the table below. The first five were run by hand
-on a copy of the loop bench's deck (trim code 2 at slow, 5 at fast), with
-the extracted core. The last ones went through the loop bench and then
-``signoff run`` on a branch, and a review of the pull-up is findings 19 to
-25 of doc/design_review.rst.
+The attempts are listed in the table below. Each was first run by hand on a
+copy of the loop bench's deck (trim code 2 at slow, 5 at fast), with the
+extracted core. The pull-ups of 0.6 um detectors also went through the loop
+and start-up benches, and the last through ``signoff run`` on a branch. A
+review of the pull-up is findings 19 to 25 of doc/design_review.rst.
 
 .. list-table::
    :header-rows: 1

@@ -583,40 +583,11 @@ def loadstep_record():
 
 def test_command_loadstep(tmp_path):
     write_table(tmp_path / "loadstep.dat", ["time", "v(out)", "v(gate)"], loadstep_record())
-    release_peak = 1.5 + 0.01 * overshoot(0.5)
     assert figures(run("loadstep", tmp_path)) == {
-        "ring_ratio_1":    pytest.approx(overshoot(0.3), abs=0.01),
-        "ring_ratio_2":    pytest.approx(overshoot(0.5), abs=0.01),
-        "ring_ratio":      pytest.approx(overshoot(0.3), abs=0.01),
-        "peak_1_v":        pytest.approx(1.5, abs=1e-4),
-        "peak_2_v":        pytest.approx(release_peak, abs=1e-4),
-        "loadstep_peak_v": pytest.approx(release_peak, abs=1e-4),
+        "ring_ratio_1": pytest.approx(overshoot(0.3), abs=0.01),
+        "ring_ratio_2": pytest.approx(overshoot(0.5), abs=0.01),
+        "ring_ratio":   pytest.approx(overshoot(0.3), abs=0.01),
     }
-
-
-@pytest.mark.parametrize("first, second", [(1.62, 1.55), (1.55, 1.62)])
-def test_command_loadstep_peak_order(tmp_path, first, second):
-    # a 1 us spike after each edge, the higher one first and then second
-    times, volts, step = loadstep_record()
-    for spike, edge in ((first, 100 * MICRO), (second, 300 * MICRO)):
-        volts = [spike if edge + 5 * MICRO <= time <= edge + 6 * MICRO else volt
-                 for time, volt in zip(times, volts)]
-    write_table(tmp_path / "loadstep.dat", ["time", "v(out)", "v(gate)"], [times, volts, step])
-    found = figures(run("loadstep", tmp_path))
-    assert found["peak_1_v"] == pytest.approx(first)
-    assert found["peak_2_v"] == pytest.approx(second)
-    assert found["loadstep_peak_v"] == pytest.approx(1.62)
-
-
-def test_peak_between_rejects():
-    times = span(0, 10 * MICRO, 0.1 * MICRO)
-    volts = [1.5] * len(times)
-    with pytest.raises(ValueError):
-        meas.peak_between(times, volts, 0.0, 20 * MICRO)
-    with pytest.raises(ValueError):
-        meas.peak_between(times, volts, 5 * MICRO, 5 * MICRO)
-    with pytest.raises(ValueError):
-        meas.peak_between(times, volts[:-1], 0.0, 5 * MICRO)
 
 
 def test_command_loadstep_no_step(tmp_path):

@@ -188,16 +188,6 @@ def ring_ratio(times, volts, t_start, t_stop):
     return swing / abs(first)
 
 
-def peak_between(times, volts, t_start, t_stop):
-    check_waveform(times, volts, "output")
-    if not times[0] <= t_start < t_stop <= times[-1]:
-        raise ValueError(f"interval {t_start:g} to {t_stop:g} s lies outside the record")
-    inside = [volt for time, volt in zip(times, volts) if t_start <= time <= t_stop]
-    if not inside:
-        raise ValueError(f"no sample from {t_start:g} to {t_stop:g} s")
-    return max(inside)
-
-
 def step_times(times, step):
     check_waveform(times, step, "step")
     return crossings(times, step, LEVEL)
@@ -302,14 +292,14 @@ def bench_loadstep(directory):
     if not edges:
         raise ValueError(f"{path}: load step never crosses 0.5")
 
-    ratios, peaks = [], []
+    figures = []
     for number, start in enumerate(edges, 1):
         stop = edges[number] if number < len(edges) else times[-1]
-        ratios.append((f"ring_ratio_{number}", measured(path, ring_ratio, times, volts, start, stop)))
-        peaks.append((f"peak_{number}_v", measured(path, peak_between, times, volts, start, stop)))
+        ratio = measured(path, ring_ratio, times, volts, start, stop)
+        figures.append((f"ring_ratio_{number}", ratio))
 
-    return (ratios + [("ring_ratio", max(value for _, value in ratios))]
-            + peaks + [("loadstep_peak_v", max(value for _, value in peaks))])
+    figures.append(("ring_ratio", max(value for _, value in figures)))
+    return figures
 
 
 def bench_loop(directory):

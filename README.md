@@ -148,9 +148,11 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 The trim code is chosen on each part at 27 C, 3.3 V and 1 mA, as the code whose output lies nearest 1.5 V.
 The step is about 4.5 mV at the output and the code covers about ±16 mV around the untrimmed output, which
 is centred on the mean of the mismatch samples, midway between codes 3 and 4. The trim bench prints the
-mean step it measured (trim_step_mv). In `make trim300` on commit 1d62cd0 (extracted core, typical
-corner) the 300 samples chose codes 1 to 7 with a mean of 3.64 and a sigma of 1.24 codes, and every
-sample lay within -0.156 to +0.154 % of 1.5 V after trim.
+mean step it measured (trim_step_mv). In `make trim300` on commit 24d2087 (extracted core, typical
+corner), 293 of the 300 samples chose codes 1 to 7 with a mean of 3.65 and a sigma of 1.24 codes, and lay
+within -0.156 to +0.154 % of 1.5 V after trim. The other seven fell back to ngspice's transient operating
+point, which stopped in the middle of the soft start; four of them chose a code that left the output 43 %
+low. They are on the pending list (doc/design_notes.rst, 2.14).
 
 ### 5.2 Loop and load steps
 
@@ -166,25 +168,26 @@ output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps 
 capacitance or slow the load's edges. In a hand run of the loop bench's deck at the slow corner and 85 C
 (extracted core, commit 8f26439), the release peak was 2.14 V with 100 ns edges, 1.88 V with 1 us edges
 and 1.57 V with 5 us edges. A clamp on OUT and a pull-up on the pass gate were tried and not kept
-(doc/design_notes.rst, 2.19). The loop bench prints the highest output after each edge.
+(doc/design_notes.rst, 2.19). The loop bench prints the highest output over the step and its release
+(loadstep_peak_v), which no row holds yet.
 
 ### 5.3 Start-up
 
 pigra_start holds G at VDDA until the VCAS follower carries its current, which shows that the cascodes
 have headroom. A soft start then lets the loop bring OUT up from near 0 V: a current into VB, which the
 loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current charges 4 pF. While the
-pair's Q2 carries less than 3.6 uA, which a 1/8 copy of NB senses, a kick of up to 8 uA pulls D, so the
-second stage always has current to pull G down. The output rises to 1.5 V with no overshoot above
-1.502 V, at enable and on a VDDA ramp with EN high, and is within 1% of its final value 22 to 41 us after
-enable. The rise is not monotonic: G is released about 1 us after enable, before VB's filtered copy has
+pair's Q2 carries less than about 3.6 uA, which a 1/8 copy of NB senses, a kick of up to 8 uA pulls D, so
+the second stage has current to pull G down while the pair is starved. In the sign-off run above the
+output rises to 1.5 V with no overshoot above 1.501 V, at enable and on a VDDA ramp with EN high, and is
+within 1% of its final value 22 to 41 us after enable. The rise is not monotonic: G is released about 1 us after enable, before VB's filtered copy has
 caught up, and OUT can bump to 0.8 V before the soft start pulls it back. On a load release from 5 to
 0.1 mA the output rises by up to 0.6 V, above the 1.65 V that start-up is held to; this is on the pending
 list.
 
 The crossings of `make crossings` (doc/design_notes.rst, section 3) were run on commit 9da5ac5 with the
 core extracted. At ff with wcs resistors and capacitors, bcs HBT, 3.6 V and -20 C, the output settled
-within 1% in 44.1 us, the longest of any case. Every other row was met at the four crossings except the
-stretch row psrr_100k.
+within 1% in 44.1 us, the longest of any case, and peaked at 1.502 V. Every row was met at the four
+crossings except the stretch row psrr_100k.
 
 ### 5.4 HBT operating range
 
