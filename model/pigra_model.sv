@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 // The parameters come from a file for each corner, written by the model bench
 // from transistor simulations at that corner and named by the plusarg
-// +pigra_params=FILE. Each line holds a name and a value in SI units.
+// +pigra_params=FILE. Each line holds a name and a value in SI units, and
+// lines that start with # are comments.
 // Without the file the simulation stops with a fatal error.
 
 `timescale 1ns / 1ps
@@ -33,6 +34,7 @@ module pigra_model (
   // Icarus reads %s into a vector, not into a string
   logic [8*256-1:0] params_file;
   logic [8*16-1:0]  name;
+  string            line;
   int               file;
   int               matched;
   int               loaded;
@@ -45,19 +47,20 @@ module pigra_model (
     if (file == 0)
       $fatal(1, "pigra_model: cannot open %0s", params_file);
     loaded = 0;
-    while (!$feof(file)) begin
-      matched = $fscanf(file, "%s %f\n", name, value);
-      if (matched == 2) begin
-        if      (name == "v0")   begin v0   = value; loaded |= 1;  end
-        else if (name == "step") begin step = value; loaded |= 2;  end
-        else if (name == "a1")   begin a1   = value; loaded |= 4;  end
-        else if (name == "a2")   begin a2   = value; loaded |= 8;  end
-        else if (name == "kl")   begin kl   = value; loaded |= 16; end
-        else if (name == "ro")   begin ro   = value; loaded |= 32; end
-        else if (name == "tau")  begin tau  = value; loaded |= 64; end
-        else $fatal(1, "pigra_model: unknown parameter %0s in %0s", name, params_file);
-      end else if (matched != -1)
+    while ($fgets(line, file) != 0) begin
+      matched = $sscanf(line, "%s %f", name, value);
+      if (matched <= 0 || line[0] == "#")
+        continue;
+      if (matched != 2)
         $fatal(1, "pigra_model: unreadable line in %0s", params_file);
+      if      (name == "v0")   begin v0   = value; loaded |= 1;  end
+      else if (name == "step") begin step = value; loaded |= 2;  end
+      else if (name == "a1")   begin a1   = value; loaded |= 4;  end
+      else if (name == "a2")   begin a2   = value; loaded |= 8;  end
+      else if (name == "kl")   begin kl   = value; loaded |= 16; end
+      else if (name == "ro")   begin ro   = value; loaded |= 32; end
+      else if (name == "tau")  begin tau  = value; loaded |= 64; end
+      else $fatal(1, "pigra_model: unknown parameter %0s in %0s", name, params_file);
     end
     $fclose(file);
     if (loaded != 127)

@@ -41,12 +41,14 @@ module pigra_ctrl #(
   end
 
   // ---- Settling count after enable ----
-  // settled rises on the READY_CYCLES-th edge with en high
+  // settled rises on the READY_CYCLES-th edge with en high. It clears on the
+  // edge where en falls, not one later, so that ready = en & settled cannot
+  // glitch when en returns one clock after falling.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       settle_count <= '0;
       settled      <= 1'b0;
-    end else if (!en) begin
+    end else if (!en || !en_meta) begin
       settle_count <= '0;
       settled      <= 1'b0;
     end else if (!settled) begin
