@@ -7,6 +7,8 @@ PIGRA noise: output noise from 10 Hz to 100 kHz at 1 mA
 .include benches/dcpoint.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 set vce_run = 0
 set op_dev_mv = 0
 set op_index = -1
@@ -16,6 +18,8 @@ op
 source benches/lib/vce.ctl
 source benches/lib/op_check.ctl
 noise v(out) vsup dec 20 10 100k
+setplot noise1
+wrdata noise.dat onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"

@@ -6,6 +6,8 @@ PIGRA PSRR: supply rejection at 5 mA
 .include benches/dcpoint.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 set vce_run = 0
 set op_dev_mv = 0
 set op_index = -1
@@ -18,6 +20,7 @@ op
 source benches/lib/vce.ctl
 source benches/lib/op_check.ctl
 ac dec 20 10 10meg
+wrdata psrr.dat vdb(out)
 meas ac gain_1k find vdb(out) at=1k
 meas ac gain_100k find vdb(out) at=100k
 let psrr_1k = -gain_1k

@@ -83,38 +83,17 @@ module pigra_ctrl_tb;
   real p_ro;
   real p_tau;
 
-  // Icarus reads %s into a vector, not into a string
-  logic [8*256-1:0] params_file;
-  logic [8*16-1:0]  param_name;
-  real              param_value;
-  int               file;
-  int               matched;
-  int               loaded;
-
+  // The model has read its own parameter file; the same figures set the
+  // expected values.
   task automatic read_params();
-    if (!$value$plusargs("pigra_params=%s", params_file))
-      $fatal(1, "pigra_ctrl_tb: no +pigra_params=FILE");
-    file = $fopen(params_file, "r");
-    if (file == 0)
-      $fatal(1, "pigra_ctrl_tb: cannot open %0s", params_file);
-    loaded = 0;
-    while (!$feof(file)) begin
-      matched = $fscanf(file, "%s %f\n", param_name, param_value);
-      if (matched == 2) begin
-        if      (param_name == "v0")   begin p_v0   = param_value; loaded |= 1;  end
-        else if (param_name == "step") begin p_step = param_value; loaded |= 2;  end
-        else if (param_name == "a1")   begin p_a1   = param_value; loaded |= 4;  end
-        else if (param_name == "a2")   begin p_a2   = param_value; loaded |= 8;  end
-        else if (param_name == "kl")   begin p_kl   = param_value; loaded |= 16; end
-        else if (param_name == "ro")   begin p_ro   = param_value; loaded |= 32; end
-        else if (param_name == "tau")  begin p_tau  = param_value; loaded |= 64; end
-        else $fatal(1, "pigra_ctrl_tb: unknown parameter %0s", param_name);
-      end else if (matched != -1)
-        $fatal(1, "pigra_ctrl_tb: unreadable line in %0s", params_file);
-    end
-    $fclose(file);
-    if (loaded != 127)
-      $fatal(1, "pigra_ctrl_tb: %0s lacks a parameter", params_file);
+    wait (model.loaded == 127);
+    p_v0   = model.v0;
+    p_step = model.step;
+    p_a1   = model.a1;
+    p_a2   = model.a2;
+    p_kl   = model.kl;
+    p_ro   = model.ro;
+    p_tau  = model.tau;
   endtask
 
   // ---- Expected output ----

@@ -15,12 +15,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from pigra_meas import read_columns  # noqa: E402
 
 ABS_ZERO_C  = 273.15
 TRIM_REF_K  = 300.15
 TRIM_MID    = 4
 FIT_TEMPS   = (-20, -5, 10, 25, 40, 55, 70, 85)
-FIT_SUPPLY  = (3.0, 3.3, 3.6)
 FIT_LOADS   = (15000.0, 1500.0, 300.0)
 EN_RISE_S   = 5.05e-6
 SETTLE_BAND = 0.01
@@ -38,28 +39,13 @@ class BenchError(Exception):
 
 def read_table(path, columns):
     """Rows of floats from an ngspice wrdata file with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    rows = []
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: not finite: {line.strip()}")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path}: no data rows")
+    try:
+        data = read_columns(path, columns)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    rows = [list(row) for row in zip(*data)]
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise BenchError(f"{path}: value is not finite")
     return rows
 
 
@@ -252,10 +238,14 @@ option reltol=1e-5
 {grid}
 
 * ---- Supply, 27 C ----
+* Both sweeps start from 3.3 V, where the search converged. Started at 3.0 V
+* the fast corner's operating point failed with a singular matrix.
 alter vcode dc = $trim_best
 option temp = 27
-dc vsup 3.0 3.6 0.3
-wrdata fit_supply.dat v(out)
+dc vsup 3.3 3.0 -0.15
+wrdata fit_supply_low.dat v(out)
+dc vsup 3.3 3.6 0.15
+wrdata fit_supply_high.dat v(out)
 
 * ---- Load, 27 C, 3.3 V ----
 {loads}
@@ -340,7 +330,7 @@ def bench():
     # ---- Transistor points for the fit ----
     fit_log = run_ngspice(folder, "fit.sp", fit_deck(folder, temp))
     code = int(read_echo(fit_log, "fit_code"))
-    supply = read_table(folder / "fit_supply.dat", 2)
+    supply = read_table(folder / "fit_supply_low.dat", 2) + read_table(folder / "fit_supply_high.dat", 2)
     kl = slope([row[0] for row in supply], [row[1] for row in supply])
     load_points = [read_table(folder / f"fit_load{i}.dat", 2)[0][1] for i in range(len(FIT_LOADS))]
     currents = [vout / resistance for vout, resistance in zip(load_points, FIT_LOADS)]

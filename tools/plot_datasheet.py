@@ -72,12 +72,72 @@ def plot_loop(run, out):
     save(figure, os.path.join(out, "fig_loop.png"))
 
 
+# ---- Output noise density ----
+def plot_noise(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for folder, label in (("tt_temp_27", "typical, 27 C"), ("slow_temp_85", "slow, 85 C"),
+                          ("fast_temp_-20", "fast, -20 C")):
+        freqs, density = read_columns(os.path.join(run, "noise", folder, "noise.dat"), 2)
+        axis.loglog(freqs, [1e9 * v for v in density], label=label)
+    finish(axis, "Frequency (Hz)", "Output noise (nV/rtHz)", "Output noise density at 1 mA")
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, os.path.join(out, "fig_noise.png"))
+
+
+# ---- Supply rejection ----
+def plot_psrr(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for folder, label in (("tt_temp_85_vdd_3.0", "typical, 85 C"), ("slow_temp_85_vdd_3.0", "slow, 85 C"),
+                          ("fast_temp_-20_vdd_3.0", "fast, -20 C")):
+        freqs, gain_db = read_columns(os.path.join(run, "psrr", folder, "psrr.dat"), 2)
+        axis.semilogx(freqs, [-g for g in gain_db], label=label)
+    finish(axis, "Frequency (Hz)", "PSRR (dB)", "Supply rejection at 5 mA, 3.0 V")
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, os.path.join(out, "fig_psrr.png"))
+
+
+# ---- Load step ----
+def plot_loadstep(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for folder, label in (("tt_temp_85", "typical, 85 C"), ("slow_temp_85", "slow, 85 C"),
+                          ("fast_temp_-20", "fast, -20 C")):
+        times, volts, _ = read_columns(os.path.join(run, "loop", folder, "loadstep.dat"), 3)
+        axis.plot([1e6 * t for t in times], volts, label=label)
+    finish(axis, "Time (us)", "VOUT (V)", "Load step between 0.1 and 5 mA, 100 ns edges")
+    save(figure, os.path.join(out, "fig_loadstep.png"))
+
+
+# ---- Model against the transistors ----
+def plot_model(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, label in CORNERS:
+        folder = os.path.join(run, "model", corner)
+        model = {}
+        with open(os.path.join(folder, "model_points.log")) as log:
+            for line in log:
+                fields = line.split()
+                if fields and fields[0] == "vout":
+                    model[(int(fields[1]), float(fields[2]))] = float(fields[5])
+        codes = sorted({code for code, _ in model})
+        for code in codes:
+            temps, volts = read_columns(os.path.join(folder, f"compare_code{code}.dat"), 2)
+            errors = [1e3 * (model[(code, round(t, 3))] - v) for t, v in zip(temps, volts)]
+            axis.plot(temps, errors, label=f"{label}, code {code}")
+    finish(axis, "Temperature (C)", "Model - transistors (mV)", "Model error at 1 mA")
+    axis.legend(fontsize=6, ncol=3)
+    save(figure, os.path.join(out, "fig_model.png"))
+
+
 def main(arguments):
     run = arguments[1] if len(arguments) > 1 else "build/signoff/pigra/spec"
     out = arguments[2] if len(arguments) > 2 else "doc"
     plot_tempco(run, out)
     plot_startup(run, out)
     plot_loop(run, out)
+    plot_noise(run, out)
+    plot_psrr(run, out)
+    plot_loadstep(run, out)
+    plot_model(run, out)
     return 0
 
 

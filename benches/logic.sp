@@ -1,0 +1,131 @@
+PIGRA with its control logic: enable, ready and a trim write
+* ----------------------------------------------------------------------------
+* logic.sp : pigra_ctrl gates driving the macro
+* ----------------------------------------------------------------------------
+.include cells/pigra.spice
+.include benches/dcpoint.inc
+
+* ---- Sequence ----
+.param t_reset = 1u
+.param t_req   = 5u
+.param t_data  = 79u
+.param t_write = 80u
+.param edge    = 2n
+.param period  = 100n
+
+* ---- Supplies and load ----
+VSUP vsup 0 dc {vdd}
+RSUP vsup vdda 0.5
+VLOGIC vddd 0 dc {vddd}
+RLOAD out 0 1.5k
+CLOAD out 0 100p
+
+* ---- Logic inputs, each through 1 kOhm ----
+* Clock edges fall midway between the input changes, so no input moves near
+* a rising edge.
+VCLK clk_src 0 pulse(0 {vddd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+VRST rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vddd})
+VREQ req_src 0 pwl(0 0 {t_req} 0 {t_req + edge} {vddd})
+VWE we_src 0 pwl(0 0 {t_write} 0 {t_write + edge} {vddd} {t_write + period} {vddd} {t_write + period + edge} 0)
+VD0 d0_src 0 pwl(0 0 {t_data} 0 {t_data + edge} {vddd})
+VD1 d1_src 0 pwl(0 0)
+VD2 d2_src 0 pwl(0 0 {t_data} 0 {t_data + edge} {vddd})
+RCLK clk_src clk 1k
+RRST rst_src rst_n 1k
+RREQ req_src en_req 1k
+RWE we_src trim_we 1k
+RD0 d0_src trim_d0 1k
+RD1 d1_src trim_d1 1k
+RD2 d2_src trim_d2 1k
+
+* ---- Logic and macro ----
+XCTRL clk rst_n en_req trim_we trim_d0 trim_d1 trim_d2 en trim0 trim1 trim2 ready vddd 0 pigra_ctrl
+XDUT vdda vddd 0 en trim0 trim1 trim2 out pigra
+
+* ---- Held codes for the DC step ----
+* The flip-flops hold no state in a DC solution, so EN and TRIM are held
+* with .ic, which acts on the transient's operating point alone. The main run
+* holds the reset state that the logic drives there anyway; the two reference
+* points hold EN high at codes 4 and 5 and read OUT at time zero.
+.param hold_en = 0
+.param hold_t0 = 0
+.ic v(en)={hold_en} v(trim0)={hold_t0} v(trim1)=0 v(trim2)={vddd}
+
+.control
+set vce_run = 0
+set vout_peak = 0
+save v(out) v(vddd) v(en) v(trim0) v(trim1) v(trim2) v(en_req) v(ready) v(xdut.xo.c1) v(xdut.xo.c2) v(xdut.xo.xcore.e) v(xdut.xo.xcore.e2)
+
+* ---- Reset state from the logic's own operating point ----
+op
+let half = v(vddd) / 2
+let reset_wrong = abs(v(en)) + abs(v(trim0)) + abs(v(trim1)) + abs(v(vddd) - v(trim2))
+if reset_wrong > 0.05 * v(vddd)
+  echo "Error: logic: EN and TRIM are not 0 and 100 in reset"
+  quit 1
+end
+set half_v = "$&half"
+
+* ---- Enable, ready and trim write ----
+tran 20n 95u
+source benches/lib/vce.ctl
+source benches/lib/peak.ctl
+
+* a failed meas keeps the value before it, so each starts from -1
+let t_request = -1
+let t_ready = -1
+let out_ready = -1
+let out_before = -1
+let out_after = -1
+meas tran t_request when v(en_req)=$half_v rise=1
+meas tran t_ready when v(ready)=$half_v rise=1
+meas tran out_before avg v(out) from=78u to=80u
+meas tran out_after avg v(out) from=93u to=95u
+if t_ready > 0
+  meas tran out_ready find v(out) at=$&t_ready
+end
+if t_request < 0 | t_ready < 0 | out_ready < 0 | out_before < 1 | out_after < 1
+  echo "Error: logic: a transient measurement failed"
+  quit 1
+end
+if t_ready > 79u
+  echo "Error: logic: ready rose after the trim data changed"
+  quit 1
+end
+let ready_us = (t_ready - t_request) * 1e6
+let ready_err = abs(out_ready - out_before) / out_before * 100
+let step_mv = (out_after - out_before) * 1000
+set ready_us = "$&ready_us"
+set ready_err_pct = "$&ready_err"
+set step_mv = "$&step_mv"
+
+* ---- DC step from code 4 to 5 ----
+alterparam hold_en = {vddd}
+reset
+tran 1n 2n
+source benches/lib/vce.ctl
+let out_code = v(out)[0]
+set out_code4 = "$&out_code"
+
+alterparam hold_t0 = {vddd}
+reset
+tran 1n 2n
+source benches/lib/vce.ctl
+let dc_step = (v(out)[0] - $out_code4) * 1000
+if dc_step < 1
+  echo "Error: logic: the DC step from code 4 to 5 is below 1 mV"
+  quit 1
+end
+let step_ratio = $step_mv / dc_step
+set dc_step_mv = "$&dc_step"
+set step_ratio = "$&step_ratio"
+
+echo "logic_ready_us = $ready_us"
+echo "logic_ready_err_pct = $ready_err_pct"
+echo "logic_step_mv = $step_mv"
+echo "logic_dc_step_mv = $dc_step_mv"
+echo "logic_step_ratio = $step_ratio"
+echo "vout_peak_v = $vout_peak"
+echo "vce_max_v = $vce_run"
+.endc
+.end
