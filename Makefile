@@ -9,16 +9,33 @@ CONFIG    := signoff/pigra.toml
 BENCHES   := trim tempco regulation noise psrr loop startup iq
 CORE_GDS  := build/layout/pigra_core.gds
 CORE_PEX  := build/layout/pigra_core_pex.spice
+CTRL_SYNTH := build/ctrl_synth/results/ihp-sg13g2/pigra_ctrl/base/1_2_yosys.v
+CTRL_SPICE := build/logic/pigra_ctrl.spice
 
-.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 plots ci clean
+.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 plots datasheet ctrl flow ci clean
 
 all: netlists layout
 
-# ---- Generated netlist ----
-netlists: cells/pigra_core.spice
+# ---- Generated netlists ----
+netlists: cells/pigra_core.spice $(CTRL_SPICE)
 
 cells/pigra_core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py $@
+
+# pigra_ctrl from the stock flow's synthesis, as the kit's cells in transistors
+$(CTRL_SYNTH): rtl/pigra_ctrl.sv flow/config.mk flow/pigra_ctrl.sdc
+	bash flow/run_flow.sh synth
+
+$(CTRL_SPICE): $(CTRL_SYNTH) tools/pigra_v2spice.py
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/pigra_v2spice.py $(CTRL_SYNTH) $@
+
+# ---- Control logic in Icarus, and its flow ----
+ctrl:
+	bash tb/run_ctrl.sh
+
+flow:
+	bash flow/run_flow.sh
 
 # The committed core netlist must be what its generator writes.
 check-netlists:
@@ -100,7 +117,13 @@ ci: test rules signoff
 clean:
 	rm -rf build
 
-# ---- Datasheet figures from the last sign-off run ----
+# ---- Datasheet figures and tables from the last sign-off run ----
+# RUN names the run in the generated tables, for example RUN="the CI run of 1234567"
+RUN ?= the sign-off run in build/signoff/pigra
+
 plots: $(CORE_GDS)
 	$(PYTHON) tools/plot_datasheet.py build/signoff/pigra/spec doc
 	$(PYTHON_EXE) tools/plot_layout.py $(CORE_GDS) doc/fig_layout.png
+
+datasheet: plots
+	$(PYTHON) tools/datasheet_table.py build/signoff/pigra/spec "$(RUN)" doc

@@ -528,6 +528,31 @@ at -20 C. The case stays on the pending list as load_release_peak, at
 2.14 V. A load that changes over 5 us or more holds OUT below 1.65 V at
 slow, 85 C; the other corners were not run with slower edges.
 
+2.20 Model bench supply sweep
+-----------------------------
+
+The model bench first swept VDDA from 3.0 to 3.6 V at 27 C to set KL. At the
+fast corner the first point's operating point failed with a singular matrix
+at an rppd node of the bleed resistor, and ngspice fell back to the transient
+one, which the bench rejects. Both supply sweeps now start from 3.3 V, where
+the trim search has just converged, and run down to 3.0 V and up to 3.6 V.
+The bench then passed at every corner with ``signoff sim`` (tt 0.097 mV, slow
+0.070 mV, fast 0.100 mV against the 1 mV limit, core extracted).
+
+The planted trim-segment fault (RS2 drawn at 2.4 um, the RS1 length) was run
+on a copy with the core drawn and extracted again. At tt the model's error
+rose to 2.96 mV at code 4 and 85 C, and to 0.83 mV at codes 0 and 7, so
+model_agreement fails.
+
+2.21 Glitch on ready
+--------------------
+
+The first RTL of pigra_ctrl cleared its settled flag one clock after en fell.
+When en_req returned low for a single clock, en rose again on the same edge
+on which the flag cleared, and ready = en & settled could pulse in gates. The
+flag now clears on the edge where en falls (en_meta low), so both inputs of
+the AND fall together.
+
 3. Crossings outside CI
 =======================
 

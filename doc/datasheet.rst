@@ -1,0 +1,333 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : PIGRA datasheet
+.. ----------------------------------------------------------------------------
+
+===================================================
+PIGRA trimmed 1.5 V reference and regulator
+===================================================
+
+1. Description
+==============
+
+PIGRA is a low-noise 1.5 V reference and regulator in one loop on IHP SG13G2,
+for the column ADC references of an image sensor. It runs from VDDA of 3.0 to
+3.6 V over -20 to 85 C and drives 0.1 to 5 mA into 100 pF.
+
+The loop's input pair is a Brokaw cell of npn13G2 transistors: Q1 of 49 unit
+devices and Q2 of 392, with R1 in the emitter of Q2 and R2 from the common
+emitter to VSS. The pair's collectors drive a PMOS mirror through sg13_hv
+NMOS cascodes, a common-source second stage drives the gate of the sg13_hv
+PMOS pass device, and the divider RT/RB closes the loop from OUT to the bases.
+No MOS amplifier sits in the signal path, so no MOS offset or flicker noise is
+multiplied into the output. Nested Miller compensation sets the loop. The
+cascodes hold every npn13G2 collector-emitter voltage at 1.2 V or less in
+steady state.
+
+A 3-bit binary-weighted trim of rppd segments in series with R2 sets the
+output to 1.5 V on each part. A start-up circuit, a soft start and an enable
+with a level shifter from VDDD surround the core. The control logic
+pigra_ctrl holds the trim code and sequences the enable on VDDD.
+
+The bandgap core with its trim network and divider (pigra_core) is drawn from
+the kit's cells, passes the kit's DRC and LVS, and is simulated from its
+extracted netlist in every figure of this datasheet. The other analog blocks
+are simulated as schematics with estimated wire loads.
+
+2. Ports
+========
+
+2.1 Macro
+---------
+
+The macro has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 18 55
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of EN and TRIM
+   * - VSS
+     - ground
+     - 0 V
+     - common ground and substrate
+   * - EN
+     - input
+     - VDDD logic
+     - high enables; low turns every branch off and discharges OUT
+   * - TRIM0 to TRIM2
+     - input
+     - VDDD logic
+     - trim code; a set bit adds its segment to R2 and raises OUT
+   * - OUT
+     - output
+     - 1.5 V
+     - 0.1 to 5 mA into 100 pF
+
+With VDDD absent the level shifter resolves to off, so the macro stays
+disabled and OUT stays discharged.
+
+2.2 Control logic
+-----------------
+
+pigra_ctrl is synthesised into the kit's sg13g2 standard cells on VDDD. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz configuration clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en_req
+     - input
+     - asynchronous enable request, synchronised in two flip-flops
+   * - trim_we, trim_d[2:0]
+     - input
+     - write the trim register on a rising clock edge
+   * - en
+     - output
+     - to EN of the macro, reset value 0
+   * - trim[2:0]
+     - output
+     - to TRIM2 to TRIM0 of the macro, reset value 3'b100
+   * - ready
+     - output
+     - high 600 clock cycles after en rises, low together with en
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold over the conditions below. The sign-off
+corners combine them as the table in section 4.1 shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDDA
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - VDDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Load current
+     - 0.1 mA
+     - 1 mA
+     - 5 mA
+   * - Load capacitance
+     - 100 pF
+     - 100 pF
+     - 100 pF
+   * - clk
+     -
+     - 10 MHz
+     - 10 MHz
+
+4. Electrical characteristics
+=============================
+
+4.1 Corners
+-----------
+
+Every row is simulated at the three corners below. Rows whose figure moves
+with temperature also run at -20 and 85 C at every corner, which covers slow
+and hot at the lowest supply. The trim rows hold 30 fixed-seed mismatch
+samples at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 30 14 12 14
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - VDDA
+     - VDDD
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+   * - fast
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+
+4.2 Rows
+--------
+
+The table below holds every row of the sign-off configuration with its
+limit, its typical figure (the median of the typical corner's values) and
+its worst figure over the corners, from @RUN@. The last column names the
+netlist that each figure comes from. Rows after the loop's gain margin are the
+project's own.
+
+.. include:: datasheet_rows.rst
+
+The sign-off command labels the circuit rows "on the schematic" because
+not every analog block is drawn. The drawn core's own configuration holds the
+loop's phase margin with pigra_core extracted, and its DRC and LVS.
+
+5. Enable and control
+=====================
+
+EN high starts the macro from the same state every time, because EN low holds
+the pass gate at VDDA and discharges OUT. The output is within 1% of its final
+value within the time that the start-up row gives, and it does not pass
+1.65 V on the way up, at enable or on a VDDA ramp with EN high.
+
+pigra_ctrl passes en_req through two flip-flops, so en rises on the second
+rising clock edge after en_req is sampled high and falls the same way. ready
+rises on the 600th rising edge after en rises (60 us at 10 MHz), which leaves
+margin over the longest settling time found at the corners and crossings. It
+falls in the same clock edge as en. A trim write (trim_we high with trim_d on
+a rising edge) takes effect on that edge, whether en is high or low.
+
+rst_n is applied and released without a clock. Release it while en_req and
+trim_we are low: every register then already holds its reset value, so a
+release close to a clock edge cannot leave a flip-flop between states.
+
+The logic is checked by a self-checking Icarus testbench around the
+real-number model, by an Icarus reset test with every input unknown, and by
+the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate.
+In the macro bench with logic, the synthesised netlist in transistors drives
+EN and TRIM of the macro at every corner.
+
+6. Trim procedure
+=================
+
+The trim code is chosen on each part at 27 C, VDDA of 3.3 V and 1 mA:
+
+1. Enable the macro with the reset code 3'b100 and let it settle.
+2. Measure OUT at each of the codes 0 to 7.
+3. Keep the code whose output lies nearest 1.5 V, the lower code on a tie.
+4. Write it with trim_we and trim_d.
+
+The step is about 4.5 mV at the output and grows with absolute temperature,
+because a segment adds to the PTAT voltage across R2. The untrimmed output is
+centred on the mean of the mismatch samples, midway between codes 3 and 4, so
+the code covers about 16 mV each way. In 293 of 300 typical mismatch samples
+the chosen codes ran from 1 to 7 (the trim300 run, section 9).
+
+7. Real-number model
+====================
+
+model/pigra_model.sv gives the output for the chip's simulations:
+
+.. math::
+
+   V_{OUT} = V_0 + S\,(code - 4)\,\frac{T + 273.15}{300.15} + A_1 (T - 27)
+             + A_2 (T - 27)^2 + K_L (V_{DDA} - 3.3) - R_O I_{LOAD}
+
+with a first-order rise of time constant tau after EN rises and 0 V while EN
+is low. Its parameters are read from a file for each corner, named by the
+plusarg ``+pigra_params``. The model bench writes the file at each corner from
+transistor simulations of the macro with the extracted core, runs the model
+in Icarus, and compares it with a separate transistor sweep from -20 to 85 C
+in 5 C steps at codes 0, 7 and the searched code, at 1 mA and the corner's
+supply. tau is set so that the model reaches 1% in the same time as the
+transistors after enable. The parameters from @RUN@ are given below.
+
+.. include:: datasheet_model.rst
+
+8. Typical curves
+=================
+
+Figures 1 to 7 are drawn by tools/plot_datasheet.py from @RUN@, with the core
+extracted. Figure 8 is drawn by tools/plot_layout.py from the core's layout.
+
+.. figure:: fig_tempco.png
+
+   Figure 1. Trimmed output against temperature at the three corners, 1 mA
+
+.. figure:: fig_noise.png
+
+   Figure 2. Output noise density at 1 mA
+
+.. figure:: fig_psrr.png
+
+   Figure 3. Supply rejection at 5 mA and 3.0 V
+
+.. figure:: fig_loop.png
+
+   Figure 4. Loop gain and phase at the divider and pass-gate breaks
+
+.. figure:: fig_startup.png
+
+   Figure 5. Output at enable, 5 mA
+
+.. figure:: fig_loadstep.png
+
+   Figure 6. Output on a 0.1 to 5 mA load step and its release, 100 ns edges
+
+.. figure:: fig_model.png
+
+   Figure 7. Real-number model against the transistors
+
+.. figure:: fig_layout.png
+
+   Figure 8. Drawn pigra_core
+
+9. Caveats
+==========
+
+The unit currents put Vbe of the pair at about 0.47 to 0.70 V over the
+corners, while the kit fitted its npn13G2 model from 0.65 to 0.96 V. The Q2
+units lie below that range at every temperature and the Q1 units above about
+0 C, so the tempco and the trimmed accuracy are extrapolations of the kit's
+model.
+
+Output noise is estimated from ngspice's .noise at the DC operating point.
+ngspice's devices are silent in a transient, so the noise of the running
+logic and of load steps is not included.
+
+On a load release from 5 to 0.1 mA with 100 ns edges the output rises to
+2.14 V at the slow corner and 85 C, above the 1.65 V that start-up is held
+to. With 5 us edges it reaches 1.57 V. No row holds this yet.
+
+PSRR at 100 kHz misses the 35 dB stretch row, because the loop crosses over
+near 85 to 100 kHz and has no gain left there.
+
+In a 300-sample trim run (make trim300), seven samples fell back to
+ngspice's transient operating point, which stops in the middle of the soft
+start, and four of them read 43 % low. The cause in ngspice's Newton
+iteration was not found. The 30 samples of the sign-off run do not include
+them.
