@@ -11,13 +11,15 @@ CORE_GDS  := build/layout/pigra_core.gds
 CORE_PEX  := build/layout/pigra_core_pex.spice
 CTRL_SYNTH := build/ctrl_synth/results/ihp-sg13g2/pigra_ctrl/base/1_2_yosys.v
 CTRL_SPICE := build/logic/pigra_ctrl.spice
+CTRL_VVP  := build/logic/pigra_ctrl_pins.vvp
+CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 plots datasheet ctrl flow ci clean
 
 all: netlists layout
 
 # ---- Generated netlists ----
-netlists: cells/pigra_core.spice $(CTRL_SPICE)
+netlists: cells/pigra_core.spice $(CTRL_SPICE) $(CTRL_VVP)
 
 cells/pigra_core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py $@
@@ -30,8 +32,19 @@ $(CTRL_SPICE): $(CTRL_SYNTH) tools/pigra_v2spice.py
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/pigra_v2spice.py $(CTRL_SYNTH) $@
 
+# The same gates for Icarus inside ngspice's d_cosim (benches/logic_cosim.sp).
+# The kit's cell models carry specify blocks that Icarus cannot read, and the
+# cells have no delays that the bench reads, so specify is left out.
+$(CTRL_VVP): $(CTRL_SYNTH) benches/logic/pigra_ctrl_pins.sv
+	mkdir -p $(dir $@)
+	rm -f $@
+	iverilog -g2012 -gno-specify -Wno-timescale -s pigra_ctrl_pins -o $@ \
+	  benches/logic/pigra_ctrl_pins.sv $(CTRL_SYNTH) $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v \
+	  2>&1 | { grep -v "sorry: ifnone with an edge-sensitive path" || true; }
+	test -s $@
+
 # ---- Control logic in Icarus, and its flow ----
-ctrl:
+ctrl: $(CTRL_SYNTH)
 	bash tb/run_ctrl.sh
 
 flow:

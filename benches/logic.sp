@@ -6,10 +6,10 @@ PIGRA with its control logic: enable, ready and a trim write
 .include benches/dcpoint.inc
 
 * ---- Sequence ----
-.param t_reset = 1u
-.param t_req   = 5u
-.param t_data  = 79u
-.param t_write = 80u
+.param t_reset = 0.5u
+.param t_req   = 1u
+.param t_data  = 62u
+.param t_write = 62.5u
 .param edge    = 2n
 .param period  = 100n
 
@@ -67,34 +67,45 @@ end
 set half_v = "$&half"
 
 * ---- Enable, ready and trim write ----
-tran 20n 95u
+tran 20n 70u
 source benches/lib/vce.ctl
 source benches/lib/peak.ctl
 
 * a failed meas keeps the value before it, so each starts from -1
 let t_request = -1
+let t_en = -1
 let t_ready = -1
 let out_ready = -1
 let out_before = -1
 let out_after = -1
+let en_low = -1
+* EN must stay low until the request (t_req = 1 us)
+meas tran en_low max v(en) from=0 to=1u
 meas tran t_request when v(en_req)=$half_v rise=1
+meas tran t_en when v(en)=$half_v rise=1
 meas tran t_ready when v(ready)=$half_v rise=1
-meas tran out_before avg v(out) from=78u to=80u
-meas tran out_after avg v(out) from=93u to=95u
+meas tran out_before avg v(out) from=60.5u to=62.5u
+meas tran out_after avg v(out) from=68u to=70u
 if t_ready > 0
   meas tran out_ready find v(out) at=$&t_ready
 end
-if t_request < 0 | t_ready < 0 | out_ready < 0 | out_before < 1 | out_after < 1
+if en_low < -0.5 | t_request < 0 | t_en < 0 | t_ready < 0 | out_ready < 0 | out_before < 1 | out_after < 1
   echo "Error: logic: a transient measurement failed"
   quit 1
 end
-if t_ready > 79u
+if en_low > 0.1 * $half_v
+  echo "Error: logic: EN rose before the enable request"
+  quit 1
+end
+if t_ready > 62u
   echo "Error: logic: ready rose after the trim data changed"
   quit 1
 end
-let ready_us = (t_ready - t_request) * 1e6
+let request_us = (t_en - t_request) * 1e6
+let ready_us = (t_ready - t_en) * 1e6
 let ready_err = abs(out_ready - out_before) / out_before * 100
 let step_mv = (out_after - out_before) * 1000
+set request_us = "$&request_us"
 set ready_us = "$&ready_us"
 set ready_err_pct = "$&ready_err"
 set step_mv = "$&step_mv"
@@ -120,11 +131,12 @@ let step_ratio = $step_mv / dc_step
 set dc_step_mv = "$&dc_step"
 set step_ratio = "$&step_ratio"
 
-echo "logic_ready_us = $ready_us"
-echo "logic_ready_err_pct = $ready_err_pct"
-echo "logic_step_mv = $step_mv"
-echo "logic_dc_step_mv = $dc_step_mv"
-echo "logic_step_ratio = $step_ratio"
+echo "request_us = $request_us"
+echo "ready_us = $ready_us"
+echo "ready_err_pct = $ready_err_pct"
+echo "step_mv = $step_mv"
+echo "dc_step_mv = $dc_step_mv"
+echo "step_ratio = $step_ratio"
 echo "vout_peak_v = $vout_peak"
 echo "vce_max_v = $vce_run"
 .endc

@@ -226,10 +226,14 @@ trim_we are low: every register then already holds its reset value, so a
 release close to a clock edge cannot leave a flip-flop between states.
 
 The logic is checked by a self-checking Icarus testbench around the
-real-number model, by an Icarus reset test with every input unknown, and by
-the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate.
-In the macro bench with logic, the synthesised netlist in transistors drives
-EN and TRIM of the macro at every corner.
+real-number model, on the RTL and on the synthesised gates, by an Icarus
+reset test with every input unknown, and by the kit's stock OpenROAD flow at
+its slow and fast corners with a 5% derate. In the co-simulation bench the
+synthesised gates run in Icarus inside ngspice and drive EN and TRIM of the
+transistor-level macro through the kit's sg13g2_buf_1 in transistors, at
+every corner: en_req starts the macro, ready rises 60 us after EN with OUT
+settled, and a trim write moves OUT by one step. The same run with the gates
+in transistors does not finish in ngspice (section 9).
 
 6. Trim procedure
 =================
@@ -322,6 +326,13 @@ logic and of load steps is not included.
 On a load release from 5 to 0.1 mA with 100 ns edges the output rises to
 2.14 V at the slow corner and 85 C, above the 1.65 V that start-up is held
 to. With 5 us edges it reaches 1.57 V. No row holds this yet.
+
+With pigra_ctrl's gates as the kit's standard cells in transistors, ngspice
+stops with "timestep too small" at a clock edge within microseconds, whatever
+the options; two of the kit's flip-flops on one clock stop in the same way.
+The macro's run with its logic therefore holds the gates in Icarus, on the
+kit's Verilog cell models without their delays, and only the four output
+buffers in transistors. Its rows with the gates in transistors stay open.
 
 PSRR at 100 kHz misses the 35 dB stretch row, because the loop crosses over
 near 85 to 100 kHz and has no gain left there.

@@ -430,7 +430,7 @@ drops them, and both configurations simulate its output. The loop bench on it
 took 80 s a run (tt) and gave 58.1 degrees before Cbal.
 
 2.18 Start-up dead band at the crossings
----------------------------------------
+----------------------------------------
 
 At ff with wcs resistors and capacitors, bcs HBT, 3.6 V and -20 C, OUT
 was 38.9 % short of its final value 50 us after enable (section 3). A
@@ -552,6 +552,66 @@ When en_req returned low for a single clock, en rose again on the same edge
 on which the flag cleared, and ready = en & settled could pulse in gates. The
 flag now clears on the edge where en falls (en_meta low), so both inputs of
 the AND fall together.
+
+2.22 The logic's gates in transistors
+-------------------------------------
+
+The logic bench (benches/logic.sp) drives the macro from pigra_ctrl's
+synthesised gates, written as the kit's standard cells in transistors by
+tools/pigra_v2spice.py. It never reached its end. These runs were made by
+hand in copies of the tt run folder of ``signoff sim`` on the tree after
+commit 79b8656, with the core extracted; each stopped with ngspice's
+"timestep too small".
+
+1. As the sign-off runs it (gear, reltol 1e-4): stopped at 1.55 us, on a
+   clock edge, naming the first npn13G2 of the core, and at 2.35 us once the
+   gates had their wire loads (3). A first run with the
+   request at 5 us stopped at 6.35 us, naming the clock node.
+2. Simulator options, each from the deck's own ``.option`` line: reltol 1e-3
+   (1.15 us), with trtol 20 (24.2 us), with chgtol 1e-13 (14.9 us), with
+   0.5 ns clock edges (29.6 us), KLU (1.15 us), trapezoidal integration
+   (1.15 us), maxord 1 (1.15 us), newtrunc (1.15 us), itl4 = 100 (1.15 us),
+   and, with the wire loads of 3, gmin 1e-11 (1.15 us), abstol 1e-10
+   (1.0 us), vntol 1e-5 (1.0 us) and rshunt 1e12 (1.15 us).
+3. The clock and the netlist: an estimated wire load on every net of the
+   gates (1 fF and 0.5 fF a pin; kept, as the plan asks of every schematic),
+   with chgtol 1e-12 and trtol 20 (1.6 us); a 10 MHz sine squared by two kit
+   inverters in place of the pulse source (0.65 to 2.4 us); a 1 Ohm clock
+   source (gates alone, 3.6 us); the schematic core in place of the
+   extracted one (4.45 us).
+
+The cause lies in the gates, not in the macro. The gates alone, without the
+macro, stopped at 1.70 us. Two sg13g2_dfrbpq_1 that toggle on one 10 MHz
+clock stopped at 1.15 us, with reltol 1e-2 too, and with a clock source of
+their own each; one flip-flop ran 200 us, eight inverter pairs ran 20 us,
+and one flip-flop with eight inverter pairs on its clock stopped at 0.65 us.
+Every stop with the pulse clock came within 1 ns of a clock or input edge,
+and from the last
+accepted point no step down to 2.5e-20 s converged, so the Newton
+iteration, not the step control, fails there. No fix was found in the deck;
+the rows gates_ready_time, gates_ready_settled, gates_trim_step and gates_vce
+stay on the pending list.
+
+The same synthesised netlist now also runs in Icarus on the kit's Verilog
+cell models: in the ctrl bench, under the self-checking testbench
+(gate_failures), and in the cosim bench (benches/logic_cosim.sp), inside
+ngspice's d_cosim, where its four outputs drive EN and TRIM through the kit's
+sg13g2_buf_1 in transistors. The cosim bench holds the rows logic_enable,
+logic_ready_time, logic_ready_settled, logic_trim_step, logic_overshoot and
+vce_logic. The kit's cell models carry specify blocks that Icarus cannot
+read, so both runs leave them out and check function, not delays.
+
+2.23 Unknown clock edges in the co-simulation
+---------------------------------------------
+
+The first cosim run turned the analog inputs into logic levels with an
+adc_bridge that read below 0.4 VDDD as 0 and above 0.6 VDDD as 1. Between
+the two every edge reached the gates as unknown, the flip-flops' tables did
+not count a 0 to x to 1 change as a rising edge, and ready never rose in a
+hand run; in the sign-off form of the run the unknown ready sat at 0.6 V,
+which the measurement took for a rise 0.3 us after EN. One threshold at
+VDDD/2 now gives every edge a defined level, and ready rises 60.000 us after
+EN (tt).
 
 3. Crossings outside CI
 =======================

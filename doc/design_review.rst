@@ -13,7 +13,9 @@ The plan of PIGRA was reviewed before any circuit was drawn, by hand calculation
 from the specification, the plan and the kit's model cards. A second reading of
 the plan added one case on the loop bench (4b). A review of the first cut ran
 the benches at further corners, crossings and 300 mismatch samples and added
-findings 11 to 14. The table in section 2 keeps each
+findings 11 to 14. Findings 26 to 30 were met while the control logic, the
+model bench and the benches of the macro with its logic were built, and were
+not reviewed by others. The table in section 2 keeps each
 finding with its failing case, its severity, the fix or the reason for none, and
 the bench or run of this project that covers it. The fixes ease no limit of the
 PIGRA specification.
@@ -96,9 +98,10 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - The model's trim step is constant while the trim acts on the PTAT term:
        1.4 to 3.5 mV of error at the temperature ends.
      - Blocking
-     - Not built yet. The model's trim term must be S (code - 4) (T + 273.15) /
-       300.15, compared at codes 0, 7 and the searched code.
-     - signoff/pending (model)
+     - The model's trim term is S (code - 4) (T + 273.15) / 300.15, and the
+       model bench compares the model with the transistors at codes 0, 7 and
+       the searched code.
+     - model bench (model_agreement); planted fault trim_segment_length
    * - 9
      - VDDA 3.3 V with VDDD at 0 V: a latch shifter can power up on and the trim
        gates select the longest R2.
@@ -237,3 +240,43 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Caveat
      - The pull-up was not kept.
      - none
+   * - 26
+     - Build of pigra_ctrl, any corner: en_req low for a single clock let en
+       rise again on the edge where the settled flag cleared, and ready =
+       en & settled could pulse in gates.
+     - Blocking
+     - The flag clears on the edge where en falls (design notes 2.21).
+     - ctrl bench (failures, gate_failures)
+   * - 27
+     - Build of pigra_ctrl: rst_n is released without a clock; a release
+       close to a clock edge while en_req or trim_we is high could leave a
+       flip-flop between states.
+     - Caveat
+     - The datasheet asks for the release while en_req and trim_we are low,
+       when every register already holds its reset value.
+     - ctrl bench (reset test, reset_unknown); datasheet section 5
+   * - 28
+     - Build of the model bench, fast corner: the supply sweep from 3.0 V
+       failed its first operating point with a singular matrix at an rppd
+       node, and ngspice fell back to a transient one.
+     - Blocking
+     - Both supply sweeps start from 3.3 V, where the trim search has just
+       converged (design notes 2.20).
+     - model bench (model_agreement), every corner
+   * - 29
+     - Build of the logic bench, every corner tried: with pigra_ctrl's gates
+       as the kit's cells in transistors ngspice stops with "timestep too
+       small" at a clock edge within 1 to 30 us of the 70 us sequence; two
+       of the kit's flip-flops on one clock stop too.
+     - Blocking
+     - None found in three attempts (design notes 2.22). The same gates run in
+       Icarus inside ngspice and drive the macro through kit buffers in
+       transistors.
+     - cosim bench (logic_* rows); logic bench rows gates_* on signoff/pending
+   * - 30
+     - Build of the cosim bench, tt: an input band of 0.4 to 0.6 VDDD gave
+       the gates unknown clock edges; the counter never reached ready, and
+       an unknown ready sat at 0.6 V.
+     - Blocking
+     - One threshold at VDDD/2 (design notes 2.23).
+     - cosim bench (logic_ready_time)

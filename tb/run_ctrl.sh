@@ -18,7 +18,7 @@ run() {
   local image="$work/$name.vvp"
   local log="$work/$name.log"
 
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$image" "$@" > "$log" 2>&1; then
+  if ! iverilog -g2012 -Wall -Wno-timescale $ICARUS_FLAGS -o "$image" "$@" > "$log" 2>&1; then
     echo "run_ctrl: $name does not compile" >> "$log"
     return 1
   fi
@@ -34,17 +34,38 @@ run() {
 }
 
 status=0
+ICARUS_FLAGS=""
 run pigra_ctrl_tb failures \
   rtl/pigra_ctrl.sv model/pigra_model.sv tb/pigra_ctrl_tb.sv || status=1
 run pigra_ctrl_reset_tb reset_unknown \
   rtl/pigra_ctrl.sv tb/pigra_ctrl_reset_tb.sv || status=1
 
+# ---- The same self-checking bench on the synthesised gates ----
+# The netlist that make netlists takes from the stock flow's synthesis, on
+# the kit's Verilog cell models. Icarus cannot read the cells' specify
+# blocks, so they are left out: the run checks function, not delays.
+gates="build/ctrl_synth/results/ihp-sg13g2/pigra_ctrl/base/1_2_yosys.v"
+cells="${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+if [ ! -f "$gates" ] || [ ! -f "$cells/sg13g2_stdcell.v" ]; then
+  echo "run_ctrl: $gates or the kit's cell models are missing" > "$work/pigra_ctrl_gates_tb.log"
+  status=1
+else
+  ICARUS_FLAGS="-gno-specify"
+  run pigra_ctrl_gates_tb failures \
+    "$gates" "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" model/pigra_model.sv tb/pigra_ctrl_tb.sv || status=1
+fi
+
 # ---- Report ----
 # After any failed run the result lines are withheld, so that a broken run
 # never reads as a count of zero.
-for name in pigra_ctrl_tb pigra_ctrl_reset_tb; do
+# The gate run's count is printed as gate_failures.
+for name in pigra_ctrl_tb pigra_ctrl_reset_tb pigra_ctrl_gates_tb; do
   if [ "$status" -eq 0 ]; then
-    cat "$work/$name.log"
+    if [ "$name" = pigra_ctrl_gates_tb ]; then
+      grep -v "sorry: ifnone with an edge-sensitive path" "$work/$name.log" | sed -E 's/^failures = /gate_failures = /'
+    else
+      cat "$work/$name.log"
+    fi
   else
     sed -E '/^(failures|reset_unknown) = /d' "$work/$name.log"
   fi

@@ -52,9 +52,22 @@ def convert(source, tmp_path, library=None):
 
 
 def body(lines):
+    """Devices of the subcircuit, without the estimated wire loads."""
     start = lines.index(PORTS)
     assert lines[-1] == ".ends pigra_ctrl"
-    return lines[start + 1:-1]
+    return [line for line in lines[start + 1:-1] if not line.startswith("CWIRE")]
+
+
+def wires(lines):
+    """Estimated wire load of each node, in fF."""
+    loads = {}
+    for line in lines:
+        if line.startswith("CWIRE"):
+            name, node, ground, value = line.split()
+            assert ground == "VSS" and value.endswith("f")
+            assert node not in loads
+            loads[node] = float(value[:-1])
+    return loads
 
 
 def assert_fails(result, target, message):
@@ -85,6 +98,25 @@ def test_known_instances(tmp_path):
         "X_4_ trim2 VDDD VSS sg13g2_tiehi",
         "XDECAP_0_1 VDDD VSS sg13g2_decap_4",
     ]
+
+
+def test_wire_loads(tmp_path):
+    # 1 fF and 0.5 fF a pin: the tie cell's net has one pin, a flip-flop's
+    # output that feeds a mux and a nand has two; no supply gets a load
+    loads = wires(convert(KNOWN, tmp_path))
+    assert loads["trim2"] == 1.5
+    assert loads["trim0"] == 2.0
+    assert loads["clk"] == 2.0
+    assert loads["count1"] == 1.5
+    assert "VDDD" not in loads and "VSS" not in loads
+    assert len(loads) == 11
+
+
+def test_wire_loads_after_assigns(tmp_path):
+    # a port joined by an assign shares its head node's load; supplies get none
+    loads = wires(convert(ASSIGN, tmp_path))
+    assert loads["en"] == 1.5
+    assert "ready" not in loads and "trim1" not in loads and "trim2" not in loads
 
 
 def test_header_names_source(tmp_path):
