@@ -74,6 +74,9 @@ XREF vddar vddd 0 enr t0r t1r t2r outr pigra
 .ic v(en)=0 v(trim0)=0 v(trim1)=0 v(trim2)={vddd}
 
 .control
+* XSPICE drops trtol to 1 in a deck with A devices; xtrtol keeps the 7 that
+* every other bench of the macro runs with.
+set xtrtol = 7
 set vce_run = 0
 set vout_peak = 0
 save v(out) v(outr) v(vddd) v(en) v(trim0) v(trim1) v(trim2) v(en_req) v(ready) v(xdut.xo.c1) v(xdut.xo.c2) v(xdut.xo.xcore.e) v(xdut.xo.xcore.e2)

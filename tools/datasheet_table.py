@@ -19,9 +19,10 @@ CONFIGS = ("signoff/pigra.limits.toml", "signoff/pigra.toml")
 # Where each figure comes from, by the bench that prints it
 SOURCE = {
     "model":  "model against the extracted core",
-    "ctrl":   "RTL, Icarus",
+    "ctrl":   "RTL and gate netlist, Icarus",
     "flow":   "routed netlist, OpenSTA",
-    "logic":  "extracted core, gate netlist",
+    "logic":  "extracted core, gates in transistors",
+    "cosim":  "extracted core, gates in Icarus",
 }
 CIRCUIT = "extracted core, other blocks schematic"
 
