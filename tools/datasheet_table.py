@@ -19,12 +19,17 @@ CONFIGS = ("signoff/pigra.limits.toml", "signoff/pigra.toml")
 # Where each figure comes from, by the bench that prints it
 SOURCE = {
     "model":  "model against the extracted core",
-    "ctrl":   "RTL and gate netlist, Icarus",
+    "ctrl":   "RTL, Icarus",
     "flow":   "routed netlist, OpenSTA",
     "logic":  "extracted core, gates in transistors",
     "cosim":  "extracted core, gates in Icarus",
 }
 CIRCUIT = "extracted core, other blocks schematic"
+
+# Rows whose figure comes from elsewhere than the rest of their bench's
+ROW_SOURCE = {
+    "ctrl_gates": "gate netlist, Icarus",
+}
 
 
 def read_rows(table_path):
@@ -142,7 +147,7 @@ def main(arguments):
             f"     - {typical(values.get(name, []))}",
             f"     - {row['worst']}",
             f"     - {row['unit']}",
-            f"     - {SOURCE.get(bench, CIRCUIT)}, {status}",
+            f"     - {ROW_SOURCE.get(name, SOURCE.get(bench, CIRCUIT))}, {status}",
         ]
     (doc / "datasheet_rows.rst").write_text("\n".join(lines) + "\n")
     (doc / "datasheet_model.rst").write_text(model_table(spec, run_name))

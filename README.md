@@ -53,11 +53,14 @@ The macro has the following ports.
 ## 3. Results
 
 The first table below is the `signoff run signoff/pigra.toml` of `.ci/run` on a clean clone of commit
-28c5d15 on 2026-12-24, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
+1eeea31 on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
 simulated from its extracted layout and the other blocks from their schematics with estimated wire
 loads; the sign-off command labels such rows "on the schematic" because not every block is drawn. The
 verdict was SIGNOFF OPEN: every row that failed is on the pending list. The trim rows hold 30 fixed-seed
-mismatch samples. The rows after the real-number model and the logic are the project's own.
+mismatch samples. The rows from the loop's gain margin on are the project's own. The rows marked "gates
+in Icarus" run pigra_ctrl's synthesised gates in Icarus inside ngspice, with transistor output buffers;
+the four rows with the gates in transistors were not measured, because ngspice stops that run at a clock
+edge (section 5.7). The whole `.ci/run` took 21 minutes on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,12 +83,12 @@ mismatch samples. The rows after the real-number model and the logic are the pro
 | Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic (stretch) |
 | Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.10333 | % | tt vdd=3.0 | 0.10267 | 0.10333 | met on the schematic |
 | Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.052667 | % | tt temp=85 | -0.019333 | 0.052667 | met on the schematic |
-| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 |  | mV |  |  |  | not measured |
-| Self-checking bench of the control logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Output bits still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
+| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 | 0.0997 | mV | fast | 0.0704 | 0.0997 | met on the schematic |
+| Self-checking bench of the control logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output bits still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 | 78.727 | ns | tt | 78.727 | 78.727 | met |
+| Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 | 0.1347 | ns | tt | 0.1347 | 0.1347 | met |
+| Routing and DRC violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.475 | dB | fast temp=85 | 12.475 | 15.955 | met on the schematic |
 | Loop phase margin with no load, only the 100 pF | at least 45 | 53.014 | deg | fast temp=85 | 53.014 | 63.187 | met on the schematic |
 | Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.26871 |  | fast temp=-20 | 0.06485 | 0.26871 | met on the schematic |
@@ -93,6 +96,17 @@ mismatch samples. The rows after the real-number model and the logic are the pro
 | Supply current with EN low | at most 1 | 0.0031492 | uA | tt | 0.0031492 | 0.0031492 | met on the schematic |
 | Supply current with VDDA on and VDDD absent | at most 1 | 5.1852e-05 | uA | tt | 5.1852e-05 | 5.1852e-05 | met on the schematic |
 | Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6026e-08 | V | tt | 1.6026e-08 | 1.6026e-08 | met on the schematic |
+| EN after en_req, through the two-flip-flop synchroniser (gates in Icarus) | at least 0.1, at most 0.3 | 0.15251 | us | fast | 0.15251 | 0.15256 | met on the schematic |
+| ready after EN rises: 600 cycles of the 10 MHz clock (gates in Icarus) | at least 59.9, at most 60.1 | 60 | us | tt | 60 | 60 | met on the schematic |
+| OUT's distance from its final value when ready rises (gates in Icarus) | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| OUT's step at a trim write from code 4 to 5, over a macro held at code 5 (gates in Icarus) | at least 0.8, at most 1.2 | 0.99416 |  | tt | 0.99416 | 1.0008 | met on the schematic |
+| Highest output in the run with the control logic (gates in Icarus) | at most 1.65 | 1.5117 | V | slow | 1.4998 | 1.5117 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the run with the control logic (gates in Icarus) | at most 1.4 | 0.80852 | V | slow | 0.56333 | 0.80852 | met on the schematic |
+| ready after EN rises, with the logic's gates in transistors | at least 59.9, at most 60.1 |  | us |  |  |  | not measured |
+| OUT's distance from its final value when ready rises, with the logic's gates in transistors | at most 1 |  | % |  |  |  | not measured |
+| OUT's step at a trim write from code 4 to 5, over the DC step, with the logic's gates in transistors | at least 0.8, at most 1.2 |  |  |  |  |  | not measured |
+| Highest npn13G2 collector-emitter voltage with the logic's gates in transistors | at most 1.4 |  | V |  |  |  | not measured |
+| Self-checking bench of the control logic on its synthesised gates, in Icarus: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.0237e-06 | mV | tt sample 1 | 9.671e-07 | 8.0237e-06 | met on the schematic |
 | Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 2.1251e-05 | mV | slow | 1.6494e-05 | 2.1251e-05 | met on the schematic |
 | Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.7969e-05 | mV | tt temp=-20 | 8.5491e-06 | 1.7969e-05 | met on the schematic |
@@ -108,7 +122,7 @@ reason that starts with 'tool:'.
 | Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C, with pigra_core drawn and extracted | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met on the schematic |
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
-tools/plot_datasheet.py from the same run of commit 28c5d15, with the core extracted.
+tools/plot_datasheet.py from the same run of commit 1eeea31, with the core extracted.
 
 ![Trimmed output against temperature](doc/fig_tempco.png)
 
