@@ -688,3 +688,21 @@ the table below.
    * - DC point against a 10 us transient
      - 2.8e-5 mV
      - ff_wcs
+
+4. Release run
+==============
+
+``signoff run --release`` was run once on each configuration, in a clean clone
+of commit 27171a6 after its ``.ci/run`` (24 min 58 s, every step passed). Both
+verdicts were SIGNOFF FAIL, as the release bars allow no open row.
+
+For signoff/pigra.toml, 42 of 46 spec items passed and the three planted
+faults were caught. The four items that failed are the rows with the logic's
+gates in transistors (gates_ready_time, gates_ready_settled, gates_trim_step,
+gates_vce), which gave no value because ngspice stopped at 2.35 us at each
+corner (2.22). The stretch row psrr_100k read 19.7 dB and gates nothing.
+
+For signoff/pigra_core.toml, PEX, LVS and DRC passed and the layout fault was
+caught. phase_margin_core failed the release because signoff judges it only
+when every block of the loop bench is drawn; on the extracted core with the
+other blocks as schematics it was met at 63.3 deg.
