@@ -8,8 +8,8 @@ PIGRA with its control logic: enable, ready and a trim write
 * ---- Sequence ----
 .param t_reset = 0.5u
 .param t_req   = 1u
-.param t_data  = 62u
-.param t_write = 62.5u
+.param t_data  = 69u
+.param t_write = 69.5u
 .param edge    = 2n
 .param period  = 100n
 
@@ -67,48 +67,11 @@ end
 set half_v = "$&half"
 
 * ---- Enable, ready and trim write ----
-tran 20n 70u
+tran 20n 77u
 source benches/lib/vce.ctl
 source benches/lib/peak.ctl
 
-* a failed meas keeps the value before it, so each starts from -1
-let t_request = -1
-let t_en = -1
-let t_ready = -1
-let out_ready = -1
-let out_before = -1
-let out_after = -1
-let en_low = -1
-* EN must stay low until the request (t_req = 1 us)
-meas tran en_low max v(en) from=0 to=1u
-meas tran t_request when v(en_req)=$half_v rise=1
-meas tran t_en when v(en)=$half_v rise=1
-meas tran t_ready when v(ready)=$half_v rise=1
-meas tran out_before avg v(out) from=60.5u to=62.5u
-meas tran out_after avg v(out) from=68u to=70u
-if t_ready > 0
-  meas tran out_ready find v(out) at=$&t_ready
-end
-if en_low < -0.5 | t_request < 0 | t_en < 0 | t_ready < 0 | out_ready < 0 | out_before < 1 | out_after < 1
-  echo "Error: logic: a transient measurement failed"
-  quit 1
-end
-if en_low > 0.1 * $half_v
-  echo "Error: logic: EN rose before the enable request"
-  quit 1
-end
-if t_ready > 62u
-  echo "Error: logic: ready rose after the trim data changed"
-  quit 1
-end
-let request_us = (t_en - t_request) * 1e6
-let ready_us = (t_ready - t_en) * 1e6
-let ready_err = abs(out_ready - out_before) / out_before * 100
-let step_mv = (out_after - out_before) * 1000
-set request_us = "$&request_us"
-set ready_us = "$&ready_us"
-set ready_err_pct = "$&ready_err"
-set step_mv = "$&step_mv"
+source benches/lib/logic_sequence.ctl
 
 * ---- DC step from code 4 to 5 ----
 alterparam hold_en = {vddd}

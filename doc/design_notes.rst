@@ -613,6 +613,17 @@ which the measurement took for a rise 0.3 us after EN. One threshold at
 VDDD/2 now gives every edge a defined level, and ready rises 60.000 us after
 EN (tt).
 
+2.24 Final value of the ready check
+-----------------------------------
+
+Both logic benches first took OUT's final value at code 4 as the mean over
+60.5 to 62.5 us, a window that holds the ready edge at 61.15 us. OUT still
+creeping at ready would then have read almost the same in the window, and
+logic_ready_settled could not have failed. The trim write now comes on the
+clock edge at 69.55 us, and the final value is taken over 67 to 69.5 us, 6 us
+after ready. The measurement is shared by both decks in
+benches/lib/logic_sequence.ctl.
+
 3. Crossings outside CI
 =======================
 

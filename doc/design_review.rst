@@ -266,7 +266,7 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
    * - 29
      - Build of the logic bench, every corner tried: with pigra_ctrl's gates
        as the kit's cells in transistors ngspice stops with "timestep too
-       small" at a clock edge within 1 to 30 us of the 70 us sequence; two
+       small" at a clock edge within 1 to 30 us of the 77 us sequence; two
        of the kit's flip-flops on one clock stop too.
      - Blocking
      - None found in three attempts (design notes 2.22). The same gates run in
