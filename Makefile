@@ -9,12 +9,14 @@ CONFIG    := signoff/pigra.toml
 BENCHES   := trim tempco regulation noise psrr loop startup iq
 CORE_GDS  := build/layout/pigra_core.gds
 CORE_PEX  := build/layout/pigra_core_pex.spice
-CTRL_SYNTH := build/ctrl_synth/results/ihp-sg13g2/pigra_ctrl/base/1_2_yosys.v
+CTRL_ROUTED := build/flow/results/ihp-sg13g2/pigra_ctrl/base
+CTRL_GDS  := $(CTRL_ROUTED)/6_final.gds
+CTRL_V    := $(CTRL_ROUTED)/6_final.v
 CTRL_SPICE := build/logic/pigra_ctrl.spice
 CTRL_VVP  := build/logic/pigra_ctrl_pins.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 plots datasheet ctrl flow ci clean
+.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 gates flops plots datasheet ctrl flow ci clean
 
 all: netlists layout
 
@@ -24,27 +26,30 @@ netlists: cells/pigra_core.spice $(CTRL_SPICE) $(CTRL_VVP)
 cells/pigra_core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py $@
 
-# pigra_ctrl from the stock flow's synthesis, as the kit's cells in transistors
-$(CTRL_SYNTH): rtl/pigra_ctrl.sv flow/config.mk flow/pigra_ctrl.sdc
-	bash flow/run_flow.sh synth
+# pigra_ctrl routed by the stock flow, and extracted by Magic into the kit's
+# transistors with the capacitance of its wiring
+$(CTRL_GDS): rtl/pigra_ctrl.sv flow/config.mk flow/pigra_ctrl.sdc flow/run_flow.sh
+	bash flow/run_flow.sh
 
-$(CTRL_SPICE): $(CTRL_SYNTH) tools/pigra_v2spice.py
-	mkdir -p $(dir $@)
-	$(PYTHON) tools/pigra_v2spice.py $(CTRL_SYNTH) $@
+$(CTRL_V): $(CTRL_GDS)
+	test -s $@
+
+$(CTRL_SPICE): $(CTRL_GDS) flow/extract_ctrl.sh
+	bash flow/extract_ctrl.sh $(CTRL_GDS) $@
 
 # The same gates for Icarus inside ngspice's d_cosim (benches/logic_cosim.sp).
 # The kit's cell models carry specify blocks that Icarus cannot read, and the
 # cells have no delays that the bench reads, so specify is left out.
-$(CTRL_VVP): $(CTRL_SYNTH) benches/logic/pigra_ctrl_pins.sv
+$(CTRL_VVP): $(CTRL_V) benches/logic/pigra_ctrl_pins.sv
 	mkdir -p $(dir $@)
 	rm -f $@
 	iverilog -g2012 -gno-specify -Wno-timescale -s pigra_ctrl_pins -o $@ \
-	  benches/logic/pigra_ctrl_pins.sv $(CTRL_SYNTH) $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v \
+	  benches/logic/pigra_ctrl_pins.sv $(CTRL_V) $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v \
 	  2>&1 | { grep -v "sorry: ifnone with an edge-sensitive path" || true; }
 	test -s $@
 
 # ---- Control logic in Icarus, and its flow ----
-ctrl: $(CTRL_SYNTH)
+ctrl: $(CTRL_V)
 	bash tb/run_ctrl.sh
 
 flow:
@@ -92,8 +97,18 @@ typical: netlists layout
 # ---- Whole sign-off of every configuration, every corner ----
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is
+# printed once all have ended.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ---- Crossings outside CI ----
@@ -124,6 +139,42 @@ trim300: netlists layout
 	@echo "trim codes over the samples:"
 	@grep -h '^trim_code' build/trim300/spec/trim/*/run.log | sort | uniq -c
 	@grep -h '^vout_err_pct' build/trim300/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
+
+# ---- The logic's gates in transistors, outside CI ----
+# The whole sequence takes about two hours a corner, so the three corners run
+# side by side. A missed row, or a run that fell back to the transient
+# operating point, fails the target.
+GATES_CORNERS := tt slow fast
+
+gates: netlists layout
+	@rm -rf build/gates && mkdir -p build/gates
+	@for corner in $(GATES_CORNERS); do \
+	  ( /usr/bin/time -f "$$corner: %U s of CPU" $(SIGNOFF) sim signoff/gates/pigra_gates.toml logic \
+	      --corner $$corner --out build/gates/$$corner > build/gates/$$corner.log 2>&1; \
+	    echo $$? > build/gates/$$corner.status ) & \
+	done; wait
+	@status=0; for corner in $(GATES_CORNERS); do \
+	  echo "==== $$corner"; tail -n 1 build/gates/$$corner.log; \
+	  test "$$(cat build/gates/$$corner.status)" = 0 || { echo "$$corner: signoff sim failed"; status=1; }; \
+	  test -f build/gates/$$corner/spec/table.md && sed 1,2d build/gates/$$corner/spec/table.md | grep gates \
+	    || { echo "$$corner: no table"; status=1; }; \
+	  if grep -Eq "missed|not measured" build/gates/$$corner/spec/table.md; then status=1; fi; \
+	  if grep -l "Transient op started" build/gates/$$corner/spec/logic/*/run.log; then status=1; fi; \
+	done; exit $$status
+
+# ---- ngspice's stop at a slow clock edge, outside CI ----
+# Two kit flip-flops on one clock through 1 kOhm, at 2 ns and at 0.1 ns edges
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+flops:
+	@rm -rf build/flops && mkdir -p build/flops
+	@printf '%s\n' 'set num_threads=1' 'set norefvalue' 'osdi $(KIT_SPICE)/osdi/psp103.osdi' > build/flops/.spiceinit
+	@{ head -n 1 tests/cases/two_flops.sp; \
+	   echo '.lib $(KIT_SPICE)/models/cornerMOSlv.lib mos_tt'; \
+	   echo '.option reltol=1e-4 method=gear'; \
+	   echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'; \
+	   sed 1d tests/cases/two_flops.sp; } > build/flops/run.sp
+	cd build/flops && ngspice -b run.sp > run.log 2>&1; grep -E "^reached|too small" run.log
 
 ci: test rules signoff
 

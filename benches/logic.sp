@@ -10,7 +10,7 @@ PIGRA with its control logic: enable, ready and a trim write
 .param t_req   = 1u
 .param t_data  = 69u
 .param t_write = 69.5u
-.param edge    = 2n
+.param edge    = 0.1n
 .param period  = 100n
 
 * ---- Supplies and load ----
@@ -21,8 +21,9 @@ RLOAD out 0 1.5k
 CLOAD out 0 100p
 
 * ---- Logic inputs, each through 1 kOhm ----
-* Clock edges fall midway between the input changes, so no input moves near
-* a rising edge.
+* Edges of 0.1 ns, as the chip's own logic gives them. A 2 ns ramp through
+* the resistor stops ngspice at a gate input (design notes 2.22). Clock edges
+* fall midway between the input changes, so no input moves near a rising edge.
 VCLK clk_src 0 pulse(0 {vddd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
 VRST rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vddd})
 VREQ req_src 0 pwl(0 0 {t_req} 0 {t_req + edge} {vddd})
@@ -67,7 +68,10 @@ end
 set half_v = "$&half"
 
 * ---- Enable, ready and trim write ----
-tran 20n 77u
+* Steps of at most 2 ns. With steps of 20 ns or 5 ns ngspice stopped with
+* "timestep too small" at a clock edge during the start-up (design notes
+* 2.22).
+tran 20n 77u 0 2n
 source benches/lib/vce.ctl
 source benches/lib/peak.ctl
 

@@ -8,6 +8,10 @@ PIGRA with its control logic's gates in Icarus: enable, ready and a trim write
 * VDDD, the drive of the logic's last gates. The same sequence with the
 * gates in transistors is benches/logic.sp. Icarus runs once in an ngspice
 * process, so the deck holds one transient.
+
+* KLU runs this deck in under half the default solver's time. OUT settles
+* up to 0.1 mV lower under it, well inside reltol.
+.option klu
 .include cells/pigra.spice
 .include benches/dcpoint.inc
 
@@ -18,6 +22,7 @@ PIGRA with its control logic's gates in Icarus: enable, ready and a trim write
 .param t_write = 69.5u
 .param edge    = 2n
 .param period  = 100n
+.param t_en    = {t_req + 1.5 * period}
 
 * ---- Supplies and load ----
 VSUP vsup 0 dc {vdd}
@@ -26,10 +31,17 @@ VLOGIC vddd 0 dc {vddd}
 RLOAD out 0 1.5k
 CLOAD out 0 100p
 
+* ---- Clock ----
+* A NOR gate fed back through its own delay makes the clock in the event
+* domain, where its edges cost the analog solver no time points. It starts
+* when VRUN crosses VDDD/2 and rises at 52 ns and every 100 ns after, midway
+* between the input changes.
+VRUN clk_run 0 pwl(0 0 {edge} {vddd})
+ARUN [clk_run] [run_d] to_gates
+ACLK [~run_d clk_d] clk_d clock_ring
+.model clock_ring d_nor(rise_delay={period / 2} fall_delay={period / 2})
+
 * ---- Logic inputs ----
-* Clock edges fall midway between the input changes, so no input moves near
-* a rising edge.
-VCLK clk 0 pulse(0 {vddd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
 VRST rst_n 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vddd})
 VREQ en_req 0 pwl(0 0 {t_req} 0 {t_req + edge} {vddd})
 VWE trim_we 0 pwl(0 0 {t_write} 0 {t_write + edge} {vddd} {t_write + period} {vddd} {t_write + period + edge} 0)
@@ -42,7 +54,7 @@ VD2 trim_d2 0 pwl(0 0 {t_data} 0 {t_data + edge} {vddd})
 .model to_gates adc_bridge(in_low={0.5 * vddd} in_high={0.5 * vddd})
 .model from_gates dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 .model ctrl_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pigra_ctrl_pins.vvp"]
-AIN [clk rst_n en_req trim_we trim_d0 trim_d1 trim_d2] [clk_d rst_d req_d we_d d0_d d1_d d2_d] to_gates
+AIN [rst_n en_req trim_we trim_d0 trim_d1 trim_d2] [rst_d req_d we_d d0_d d1_d d2_d] to_gates
 ACTRL [clk_d rst_d req_d we_d d0_d d1_d d2_d] [en_d t0_d t1_d t2_d ready_d] ctrl_gates
 AOUT [en_d t0_d t1_d t2_d ready_d] [en_g t0_g t1_g t2_g ready] from_gates
 XBEN en en_g vddd 0 sg13g2_buf_1
@@ -54,13 +66,17 @@ XBT2 trim2 t2_g vddd 0 sg13g2_buf_1
 XDUT vdda vddd 0 en trim0 trim1 trim2 out pigra
 
 * ---- Reference macro at code 5 ----
-* A second macro on its own supply and load, enabled at 1 us by a kit buffer
-* with TRIM held at 101, gives the output that the trim write must reach.
+* A second macro on its own supply and load, enabled by a kit buffer with
+* TRIM held at 101, gives the output that the trim write must reach.
+* Its enable ramps over the clock edge on which the synchroniser raises EN,
+* so the solver meets EN with the short steps that follow a breakpoint.
+* Entering EN's rise from a long step, ngspice often stopped with "timestep
+* too small" in an npn13G2 of XDUT.
 VSUPR vsupr 0 dc {vdd}
 RSUPR vsupr vddar 0.5
 RLOADR outr 0 1.5k
 CLOADR outr 0 100p
-VENR enr_src 0 pwl(0 0 {t_req} 0 {t_req + edge} {vddd})
+VENR enr_src 0 pwl(0 0 {t_en} 0 {t_en + edge} {vddd})
 RENR enr_src enr_in 1k
 XBENR enr enr_in vddd 0 sg13g2_buf_1
 XBT0R t0r vddd vddd 0 sg13g2_buf_1
@@ -82,7 +98,9 @@ set vout_peak = 0
 save v(out) v(outr) v(vddd) v(en) v(trim0) v(trim1) v(trim2) v(en_req) v(ready) v(xdut.xo.c1) v(xdut.xo.c2) v(xdut.xo.xcore.e) v(xdut.xo.xcore.e2)
 
 * ---- Enable, ready and trim write ----
-tran 20n 77u
+* A longer step ceiling than 20 ns lifts the start-up's Vce peak, by 1.3 mV
+* at 100 ns.
+tran 20n 77u 0 20n
 source benches/lib/vce.ctl
 source benches/lib/peak.ctl
 let half = v(vddd)[0] / 2

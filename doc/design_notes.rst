@@ -556,50 +556,120 @@ the AND fall together.
 2.22 The logic's gates in transistors
 -------------------------------------
 
-The logic bench (benches/logic.sp) drives the macro from pigra_ctrl's
-synthesised gates, written as the kit's standard cells in transistors by
-tools/pigra_v2spice.py. It never reached its end. These runs were made by
-hand in copies of the tt run folder of ``signoff sim`` on the tree after
-commit 79b8656, with the core extracted; each stopped with ngspice's
-"timestep too small".
+The logic bench (benches/logic.sp) drives the macro from pigra_ctrl's gates
+in transistors. Up to commit fa8a1a2 it never reached its end: ngspice
+stopped with "timestep too small" at a clock edge within 1 to 30 us of the
+77 us sequence. These runs were made by hand in copies of the tt run folder
+of ``signoff sim`` on the tree after commit 79b8656, with the core
+extracted, the gates from the synthesised netlist and 2 ns input edges
+through 1 kOhm.
 
-1. As the sign-off runs it (gear, reltol 1e-4): stopped at 1.55 us, on a
+1. As the sign-off ran it (gear, reltol 1e-4): stopped at 1.55 us, on a
    clock edge, naming the first npn13G2 of the core, and at 2.35 us once the
-   gates had their wire loads (3). A first run with the
-   request at 5 us stopped at 6.35 us, naming the clock node.
+   gates had their wire loads. A first run with the request at 5 us stopped
+   at 6.35 us, naming the clock node.
 2. Simulator options, each from the deck's own ``.option`` line: reltol 1e-3
    (1.15 us), with trtol 20 (24.2 us), with chgtol 1e-13 (14.9 us), with
    0.5 ns clock edges (29.6 us), KLU (1.15 us), trapezoidal integration
    (1.15 us), maxord 1 (1.15 us), newtrunc (1.15 us), itl4 = 100 (1.15 us),
-   and, with the wire loads of 3, gmin 1e-11 (1.15 us), abstol 1e-10
-   (1.0 us), vntol 1e-5 (1.0 us) and rshunt 1e12 (1.15 us).
+   and, with the wire loads, gmin 1e-11 (1.15 us), abstol 1e-10 (1.0 us),
+   vntol 1e-5 (1.0 us) and rshunt 1e12 (1.15 us).
 3. The clock and the netlist: an estimated wire load on every net of the
-   gates (1 fF and 0.5 fF a pin; kept, as the plan asks of every schematic),
-   with chgtol 1e-12 and trtol 20 (1.6 us); a 10 MHz sine squared by two kit
-   inverters in place of the pulse source (0.65 to 2.4 us); a 1 Ohm clock
-   source (gates alone, 3.6 us); the schematic core in place of the
+   gates with chgtol 1e-12 and trtol 20 (1.6 us); a 10 MHz sine squared by
+   two kit inverters in place of the pulse source (0.65 to 2.4 us); a 1 Ohm
+   clock source (gates alone, 3.6 us); the schematic core in place of the
    extracted one (4.45 us).
 
-The cause lies in the gates, not in the macro. The gates alone, without the
-macro, stopped at 1.70 us. Two sg13g2_dfrbpq_1 that toggle on one 10 MHz
-clock stopped at 1.15 us, with reltol 1e-2 too, and with a clock source of
-their own each; one flip-flop ran 200 us, eight inverter pairs ran 20 us,
-and one flip-flop with eight inverter pairs on its clock stopped at 0.65 us.
-Every stop with the pulse clock came within 1 ns of a clock or input edge,
-and from the last
-accepted point no step down to 2.5e-20 s converged, so the Newton
-iteration, not the step control, fails there. No fix was found in the deck;
-the rows gates_ready_time, gates_ready_settled, gates_trim_step and gates_vce
-stay on the pending list.
+The note first said that two sg13g2_dfrbpq_1 on one clock stop at 1.15 us.
+That came from a hand run whose deck was not kept, and a review did not
+reproduce it. tests/cases/two_flops.sp is the smallest case found since:
+two sg13g2_dfrbpq_1 that each divide a 10 MHz clock by two, clocked through
+1 kOhm. ``make flops`` runs it, and with 2 ns edges it stops at 20.3 us
+(node clk) while with 0.1 ns edges it reaches 100 us. Variants of that deck
+at four clock periods (98.5, 99, 100 and 101 ns, 100 us each) are listed in
+the table below. The gate-current run used a copy of the kit's model card
+with swigate = 0, as a diagnosis only.
 
-The same synthesised netlist now also runs in Icarus on the kit's Verilog
-cell models: in the ctrl bench, under the self-checking testbench
-(gate_failures), and in the cosim bench (benches/logic_cosim.sp), inside
-ngspice's d_cosim, where its four outputs drive EN and TRIM through the kit's
-sg13g2_buf_1 in transistors. The cosim bench holds the rows logic_enable,
-logic_ready_time, logic_ready_settled, logic_trim_step, logic_overshoot and
-vce_logic. The kit's cell models carry specify blocks that Icarus cannot
-read, so both runs leave them out and check function, not delays.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Clock drive and options
+     - Runs that reached 100 us
+   * - 2 ns edges through 1 kOhm, as the kit gives the models
+     - 0 of 4 (stops at 20.3 to 65.6 us)
+   * - 0.1 ns edges through 1 kOhm
+     - 4 of 4
+   * - 0.1 ns edges from a kit sg13g2_buf_1
+     - 4 of 4
+   * - 2 ns edges, chgtol 1e-12
+     - 4 of 4
+   * - 2 ns edges, gate current off (swigate = 0)
+     - 4 of 4
+   * - 2 ns edges, trtol 1e6
+     - 1 of 1
+   * - 2 ns edges, trtol 20, abstol 1e-9 or vntol 1e-4
+     - 0 of 3 (4.7, 1.4 and 84.3 us)
+
+A single sg13g2_dfrbpq_1 on the same clock, or two with D held low, ran
+100 us with 2 ns edges. The stop needs slow edges at several switching
+flip-flops, and every change that shortens the edge or eases the step
+control at the femtocoulomb charges of their transistors moves it past
+100 us in this case. The macro with the gates did not follow the small case,
+which is what the second set of runs below shows.
+
+The gates are now the flow's routed netlist, extracted from its GDS by Magic
+with the settings that signoff uses on the kit's cells (flow/extract_ctrl.sh,
+1 s). It holds 908 transistors with the clock tree (five sg13g2_buf_2), the
+input and output buffers and the hold delay cell that the flow adds, and
+3,314 capacitors of the wiring. 1,722 capacitors on 231 pieces of metal that
+touch no transistor and no port are dropped, because they leave nodes with
+no DC path and a singular matrix. It replaces tools/pigra_v2spice.py (433
+lines with its estimated wire loads), being smaller and nearer the chip. Its
+inputs now have 0.1 ns edges through 1 kOhm, as the chip's own logic gives
+them, and the clock reaches the flip-flops through the kit's clock buffers.
+
+With the macro these runs at the first 12 us of the sequence (tt, tstep
+20 ns, by hand in copies of the run folder) gave the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change from the bench above
+     - Stop
+   * - none (0.1 ns edges, routed gates)
+     - 2.35 us (node clk); slow 4.75 us (a Q2 unit); fast had not stopped
+       after 16 minutes of CPU, when it was ended
+   * - chgtol 1e-12
+     - 8.85 us (tt), 2.95 us (slow), 4.90 us (fast)
+   * - trtol 1e6, chgtol 1e-11, chgtol 1e-12 with vntol 1e-5, KLU, rshunt
+       1e10, cshunt 1 fF, trapezoidal integration with chgtol 1e-12, or the
+       gate current off
+     - 1.1 to 4.75 us, naming the clock node, OUT or a Q2 unit of the core
+   * - steps of at most 2 ns with chgtol 1e-12
+     - 6.70 us
+   * - steps of at most 5 ns
+     - none up to 12 us at tt; slow 5.35 us (node clk), and 5.05 us, 3.15 us
+       and 5.35 us with chgtol 1e-12, trtol 20 or KLU added
+   * - steps of at most 2 ns
+     - none up to 12 us at slow
+   * - macro alone, the same clock on 10 fF, on 16 inverters or on two
+       toggling flip-flops
+     - none up to 12 us
+
+The stop needs the routed logic and the macro together. The macro ran clean
+under the same clock alone, with 16 switching inverters and with two
+toggling flip-flops, and the gates alone ran the whole sequence in a review.
+Every stop came at or just after a clock edge, where the logic's fast edges
+meet a solver that has just taken a step of up to 20 ns in the macro. The
+cosim bench met the same stop as EN rose from a long step (2.26), and a step
+cap of 5 ns removed it in the 12 us run, so the cause was not narrowed
+further. The bench now caps the step at 5 ns (``tran 20n 77u 0 5n``), a
+tighter setting than the default of 20 ns.
+
+``make gates`` runs the whole sequence in this form at the three corners.
+Its record is in section 5.
 
 2.23 Unknown clock edges in the co-simulation
 ---------------------------------------------
@@ -623,6 +693,96 @@ logic_ready_settled could not have failed. The trim write now comes on the
 clock edge at 69.55 us, and the final value is taken over 67 to 69.5 us, 6 us
 after ready. The measurement is shared by both decks in
 benches/lib/logic_sequence.ctl.
+
+2.25 The core's configuration
+-----------------------------
+
+signoff/pigra_core.toml listed the five other analog blocks as cells with
+schematics only. signoff then read the loop bench as partly undrawn, judged
+phase_margin_core "met on the schematic" and failed it at the release, which
+the pending list carried as a limit of the tool. It was a fault of the
+configuration. The five blocks now come in through its ``[spice] include``,
+pigra_core is its only cell, and ``signoff run signoff/pigra_core.toml`` on
+the tree of this change judged the row on the extracted core: 63.3 degrees at
+the worst case (fast, 85 C) against 45, with every item passed.
+
+2.26 Cost of the cosim bench
+----------------------------
+
+The cosim bench was the longest run of CI, 511 s of CPU at tt (about 600 s
+at slow). About 95% of its 20,160 time points went to the analog clock,
+because every edge of the pulse source was a breakpoint followed by a run
+of short steps, while the clock drives nothing but the logic in Icarus. The
+clock is now a NOR gate fed back through its own 50 ns delay in the event
+domain, started through the same bridge at VDDD/2, so the gates see it rise
+at 52 ns and every 100 ns after, as before. KLU halves the rest (115.6 s
+against 49.2 s of ngspice at tt) and moves OUT by up to 0.1 mV, within
+reltol. The step ceiling stays at 20 ns, because a ceiling of 100 ns raised
+the start-up Vce peak by 1.3 mV. The bench now takes 62 s at each corner,
+with every figure as before within 0.4 ns (request_us), 0.6 ns (ready_us)
+and 0.1 mV (table below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Run
+     - request_us
+     - ready_us
+     - step_ratio
+     - vout_peak_v
+     - vce_max_v
+     - CPU
+   * - tt, before
+     - 0.1525
+     - 59.9999
+     - 0.994158
+     - 1.5063
+     - 0.56709
+     - 511 s
+   * - tt, after
+     - 0.1521
+     - 60.0003
+     - 0.994157
+     - 1.50619
+     - 0.56709
+     - 62 s
+   * - slow, before
+     - 0.1526
+     - 59.9999
+     - 1.00078
+     - 1.51175
+     - 0.80852
+     - 606 s
+   * - slow, after
+     - 0.1522
+     - 60.0005
+     - 1.00078
+     - 1.51175
+     - 0.80859
+     - 61 s
+   * - fast, before
+     - 0.1525
+     - 60.0000
+     - 0.997106
+     - 1.49976
+     - 0.56333
+     - 436 s
+   * - fast, after
+     - 0.1521
+     - 60.0006
+     - 0.997106
+     - 1.49976
+     - 0.56348
+     - 63 s
+
+With the event-domain clock, ngspice first stopped with "timestep too small"
+in an npn13G2 of the macro as EN rose, in 11 of 16 trial runs. The solver
+then met EN's fast edge from a long step, because no analog source has a
+breakpoint there any more. The reference macro's enable now ramps over the
+same clock edge on which the synchroniser raises EN (1.150 to 1.152 us), so
+the solver reaches EN with the short steps after a breakpoint, and every run
+since has ended. A breakpoint 50 ns before the edge did not help in 6 runs.
 
 3. Crossings outside CI
 =======================

@@ -15,7 +15,9 @@ the plan added one case on the loop bench (4b). A review of the first cut ran
 the benches at further corners, crossings and 300 mismatch samples and added
 findings 11 to 14. Findings 26 to 30 were met while the control logic, the
 model bench and the benches of the macro with its logic were built, and were
-not reviewed by others. The table in section 2 keeps each
+not reviewed by others. A review of the drawn core and the logic ran CI on a
+clean clone, read the configurations and the pending list, reran the failing
+cases by hand and added findings 31 to 33. The table in section 2 keeps each
 finding with its failing case, its severity, the fix or the reason for none, and
 the bench or run of this project that covers it. The fixes ease no limit of the
 PIGRA specification.
@@ -280,3 +282,33 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Blocking
      - One threshold at VDDD/2 (design notes 2.23).
      - cosim bench (logic_ready_time)
+   * - 31
+     - Release of signoff/pigra_core.toml: the five other blocks were listed
+       as cells with schematics only, so signoff read the loop bench as
+       partly undrawn and failed phase_margin_core at the release, which the
+       pending list carried as a limit of the tool.
+     - Blocking
+     - The five blocks come in through the configuration's spice include
+       and pigra_core is its only cell (design notes 2.25). The row is judged
+       on the extracted core, 63.3 degrees at worst.
+     - signoff/pigra_core.toml (phase_margin_core), every corner
+   * - 32
+     - Logic bench, every corner: with pigra_ctrl's gates in transistors
+       ngspice stopped with "timestep too small" at a clock edge within 1 to
+       30 us of the 77 us sequence; the whole sequence costs about two hours
+       of CPU a corner with the macro.
+     - Blocking
+     - The gates are the routed netlist extracted by Magic, so the clock
+       reaches the flip-flops through the kit's clock buffers, the inputs
+       have 0.1 ns edges through 1 kOhm and the step is capped at 2 ns
+       (design notes 2.22). The whole sequence runs outside CI as make gates.
+     - make gates (gates_* rows of signoff/gates/pigra_gates.toml), every
+       corner, recorded in design notes 2.22
+   * - 33
+     - CI on a busy machine: 34 minutes against the 30-minute aim, with the
+       cosim bench the longest run at 511 to 872 s of CPU a corner.
+     - Eroding
+     - The cosim bench's clock runs in the event domain and its solver is
+       KLU, 62 s a corner with every figure as before (design notes 2.26).
+       The logic bench runs outside CI.
+     - .ci/run on a clean clone

@@ -13,18 +13,12 @@ if [[ ! -f $config ]]; then
 fi
 
 # ---- Run folder ----
-case ${1:-layout} in
-  layout)
-    work=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
-    work=$(realpath -m "${work:-$root/build/flow}")
-    target=finish ;;
-  synth)
-    work=$root/build/ctrl_synth
-    target=synth ;;
-  *)
-    echo "usage: bash flow/run_flow.sh [synth]" >&2
-    exit 2 ;;
-esac
+if [[ $# -ne 0 ]]; then
+  echo "usage: bash flow/run_flow.sh" >&2
+  exit 2
+fi
+work=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
+work=$(realpath -m "${work:-$root/build/flow}")
 rm -rf "$work"
 mkdir -p "$work"
 results=$work/results/ihp-sg13g2/pigra_ctrl/base
@@ -35,20 +29,11 @@ export TMPDIR=/tmp
 
 # ---- Flow ----
 # The flow's own log stays out of stdout, where its lines could be read as figures
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" "$target" \
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" finish \
     >"$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "run_flow.sh: the flow failed, see $work/flow.log" >&2
   exit 1
-fi
-
-if [[ $target == synth ]]; then
-  if [[ ! -s $results/1_2_yosys.v ]]; then
-    echo "run_flow.sh: synthesis wrote no netlist" >&2
-    exit 1
-  fi
-  echo "netlist: $results/1_2_yosys.v"
-  exit 0
 fi
 
 # ---- Figures ----

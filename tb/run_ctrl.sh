@@ -40,11 +40,11 @@ run pigra_ctrl_tb failures \
 run pigra_ctrl_reset_tb reset_unknown \
   rtl/pigra_ctrl.sv tb/pigra_ctrl_reset_tb.sv || status=1
 
-# ---- The same self-checking bench on the synthesised gates ----
-# The netlist that make netlists takes from the stock flow's synthesis, on
-# the kit's Verilog cell models. Icarus cannot read the cells' specify
-# blocks, so they are left out: the run checks function, not delays.
-gates="build/ctrl_synth/results/ihp-sg13g2/pigra_ctrl/base/1_2_yosys.v"
+# ---- The same self-checking bench on the routed gates ----
+# The stock flow's routed netlist from make netlists, on the kit's Verilog
+# cell models. Icarus cannot read the cells' specify blocks, so they are left
+# out and the run checks function, not delays.
+gates="build/flow/results/ihp-sg13g2/pigra_ctrl/base/6_final.v"
 cells="${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 if [ ! -f "$gates" ] || [ ! -f "$cells/sg13g2_stdcell.v" ]; then
   echo "run_ctrl: $gates or the kit's cell models are missing" > "$work/pigra_ctrl_gates_tb.log"

@@ -153,6 +153,8 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 | `make signoff` | runs `signoff run` on signoff/pigra.toml and signoff/pigra_core.toml, as CI does |
 | `make crossings` | runs every bench at the corner crossings outside CI |
 | `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram |
+| `make gates` | runs the macro with its logic's gates in transistors at the three corners outside CI |
+| `make flops` | runs two kit flip-flops on a 2 ns and a 0.1 ns clock, the smallest case of ngspice's stop at a slow clock edge |
 | `make plots` | draws the datasheet's figures and the layout plot |
 | `make ctrl` | runs the control logic's Icarus benches: the self-checking bench on the RTL and on the synthesised gates, and the reset test |
 | `make flow` | runs the kit's stock OpenROAD flow on pigra_ctrl at the slow and fast corners (flow/run_flow.sh) |
@@ -245,15 +247,16 @@ C1 and C2 run on separate tracks with a VSS shield between them, which leaves 11
 pigra_ctrl (rtl/pigra_ctrl.sv) holds the trim register, reset to code 4, and passes en_req to EN through
 two flip-flops; ready rises 600 clock cycles (60 us at 10 MHz) after EN and falls with it. Release rst_n
 while en_req and trim_we are low. The kit's stock OpenROAD flow places and routes it at the slow and fast
-corners with a 5% derate (flow/run_flow.sh). `make netlists` takes the flow's synthesised gates and writes
-them as the kit's standard cells in transistors (tools/pigra_v2spice.py, with estimated wire loads) and as
-an Icarus image for ngspice's d_cosim.
+corners with a 5% derate (flow/run_flow.sh). `make netlists` runs that flow, extracts its routed GDS with
+Magic into the kit's transistors with the capacitance of the wiring (flow/extract_ctrl.sh), and compiles
+the routed netlist for Icarus. Every run of the gates uses that one netlist, with its clock tree of kit
+buffers.
 
-With the gates in transistors the macro's run with its logic (benches/logic.sp) never finishes: ngspice
-stops with "timestep too small" at a clock edge within microseconds, and two of the kit's flip-flops on
-one clock stop the same way (doc/design_notes.rst, 2.22). Its rows stay on the pending list. The cosim
-bench (benches/logic_cosim.sp) runs the same gates in Icarus inside ngspice, without the cells' delays,
-and drives EN and TRIM through the kit's sg13g2_buf_1 in transistors at every corner.
+The macro's run with its logic has two forms. In CI the cosim bench (benches/logic_cosim.sp) runs the
+gates in Icarus inside ngspice's d_cosim, without the cells' delays, and drives EN and TRIM through the
+kit's sg13g2_buf_1 in transistors at every corner. The same sequence with the gates in transistors
+(benches/logic.sp) costs about two hours of CPU a corner, which CI cannot hold, so it runs outside CI as
+`make gates`, whose results are recorded in section 3. The cosim bench holds the 600-cycle ready in CI.
 
 The real-number model (model/pigra_model.sv) gives OUT from temperature, VDDA, load, EN and the trim code,
 with a PTAT trim term, and reads its parameters from a file per corner. The model bench
@@ -273,11 +276,10 @@ parameters.
 | tools/plot_datasheet.py, tools/plot_layout.py | datasheet figures and the layout plot |
 | tools/datasheet_table.py | the datasheet's row and model tables from a sign-off run |
 | tools/pigra_model.py | the model bench: fit, Icarus run and comparison with the transistors |
-| tools/pigra_v2spice.py | the synthesised gates as a SPICE subcircuit of the kit's standard cells |
 | rtl/ | pigra_ctrl, the control logic |
 | model/ | the real-number model of the output |
 | tb/ | the control logic's Icarus testbenches and their script |
-| flow/ | the stock OpenROAD flow script for pigra_ctrl and its settings |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| flow/ | the stock OpenROAD flow script for pigra_ctrl, its settings and the extraction of its routed GDS |
+| signoff/ | the sign-off configurations, the locked limits and the pending list; signoff/gates/ holds the configuration of `make gates` |
 | tests/ | tests of the measurements, rule script and control scripts, their cases and the planted faults |
 | doc/ | datasheet, design review record, design notes and datasheet figures |
