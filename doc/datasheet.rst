@@ -80,7 +80,8 @@ disabled and OUT stays discharged.
 2.2 Control logic
 -----------------
 
-pigra_ctrl is synthesised into the kit's sg13g2 standard cells on VDDD. Its
+pigra_ctrl is synthesised, placed and routed in the kit's sg13g2 standard
+cells on VDDD, with a clock tree of five sg13g2_buf_2. Its
 ports are listed below.
 
 .. list-table::
@@ -196,15 +197,16 @@ samples at the typical corner.
 
 The table below holds every row of the sign-off configuration with its
 limit, its typical figure (the median of the typical corner's values) and
-its worst figure over the corners, from the CI run of commit 1eeea31. The last column names the
+its worst figure over the corners, from the CI run of commit cd9876d. The last column names the
 netlist that each figure comes from. Rows after the loop's gain margin are the
 project's own.
 
 .. include:: datasheet_rows.rst
 
 The sign-off command labels the circuit rows "on the schematic" because
-not every analog block is drawn. The drawn core's own configuration holds the
-loop's phase margin with pigra_core extracted, and its DRC and LVS.
+not every analog block is drawn. The drawn core's own configuration holds its
+DRC, its LVS and the loop's phase margin on the extracted core, with the other
+blocks as plain SPICE: 63.3 degrees at worst (fast, 85 C) in the same run.
 
 5. Enable and control
 =====================
@@ -226,10 +228,10 @@ trim_we are low: every register then already holds its reset value, so a
 release close to a clock edge cannot leave a flip-flop between states.
 
 The logic is checked by a self-checking Icarus testbench around the
-real-number model, on the RTL and on the synthesised gates, by an Icarus
+real-number model, on the RTL and on the routed gates, by an Icarus
 reset test with every input unknown, and by the kit's stock OpenROAD flow at
 its slow and fast corners with a 5% derate. In the co-simulation bench the
-synthesised gates run in Icarus inside ngspice and drive EN and TRIM of the
+routed gates run in Icarus inside ngspice and drive EN and TRIM of the
 transistor-level macro through the kit's sg13g2_buf_1 in transistors, at
 every corner: en_req starts the macro, ready rises 60 us after EN with OUT
 settled, and a trim write moves OUT by one step. The same run with the gates
@@ -268,14 +270,14 @@ transistor simulations of the macro with the extracted core, runs the model
 in Icarus, and compares it with a separate transistor sweep from -20 to 85 C
 in 5 C steps at codes 0, 7 and the searched code, at 1 mA and the corner's
 supply. tau is set so that the model reaches 1% in the same time as the
-transistors after enable. The parameters from the CI run of commit 1eeea31 are given below.
+transistors after enable. The parameters from the CI run of commit cd9876d are given below.
 
 .. include:: datasheet_model.rst
 
 8. Typical curves
 =================
 
-Figures 1 to 7 are drawn by tools/plot_datasheet.py from the CI run of commit 1eeea31, with the core
+Figures 1 to 7 are drawn by tools/plot_datasheet.py from the CI run of commit cd9876d, with the core
 extracted. Figure 8 is drawn by tools/plot_layout.py from the core's layout.
 
 .. figure:: fig_tempco.png

@@ -311,4 +311,5 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - The cosim bench's clock runs in the event domain and its solver is
        KLU, 62 s a corner with every figure as before (design notes 2.26).
        The logic bench runs outside CI.
-     - .ci/run on a clean clone
+     - .ci/run on a clean clone of commit cd9876d, 20 min 51 s on 8 cores
+       with three runs of make gates beside it
