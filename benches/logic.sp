@@ -66,6 +66,8 @@ if reset_wrong > 0.05 * v(vddd)
   quit 1
 end
 set half_v = "$&half"
+let logic_supply = v(vddd)
+set vddd_v = "$&logic_supply"
 
 * ---- Enable, ready and trim write ----
 * Steps of at most 2 ns. With steps of 20 ns or 5 ns ngspice stopped with
@@ -78,14 +80,14 @@ source benches/lib/peak.ctl
 source benches/lib/logic_sequence.ctl
 
 * ---- DC step from code 4 to 5 ----
-alterparam hold_en = {vddd}
+alterparam hold_en = $vddd_v
 reset
 tran 1n 2n
 source benches/lib/vce.ctl
 let out_code = v(out)[0]
 set out_code4 = "$&out_code"
 
-alterparam hold_t0 = {vddd}
+alterparam hold_t0 = $vddd_v
 reset
 tran 1n 2n
 source benches/lib/vce.ctl
