@@ -141,7 +141,7 @@ trim300: netlists layout
 	@grep -h '^vout_err_pct' build/trim300/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
 
 # ---- The logic's gates in transistors, outside CI ----
-# The whole sequence takes about two hours a corner, so the three corners run
+# The whole sequence takes 68 to 94 minutes of CPU a corner, so the corners run
 # side by side. A missed row, or a run that fell back to the transient
 # operating point, fails the target.
 GATES_CORNERS := tt slow fast

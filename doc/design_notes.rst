@@ -885,5 +885,54 @@ configuration fault of 2.25.
 5. Gate-level runs
 ==================
 
-``make gates`` was started on commit cd9876d at tt, slow and fast, with the
-settings of 2.22.
+``make gates`` runs benches/logic.sp at tt, slow and fast side by side, one
+core each, with the routed gates extracted by Magic and steps of at most
+2 ns (2.22). Its figures come from the macro's schematics with the core
+extracted, and from the logic's extracted layout.
+
+The first run, on commit cd9876d, reached the end of the 77 us transient at
+every corner, in 68 (tt), 94 (slow) and 72 (fast) minutes of CPU. Each run
+then stopped at the DC reference points of the trim step, because
+``alterparam hold_en = {vddd}`` leaves the parameter undefined across
+``reset`` ("Undefined parameter [vddd]"), so signoff recorded no row. The
+deck had never reached that point before. Commit 3655c5b gives alterparam
+VDDD as a number. The transient's measurements from that run are listed in
+the table below. Its DC steps come from the mended tail, run by hand in a
+copy of each run folder with the main transient cut to 0.2 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 17 17
+
+   * - Corner
+     - EN after en_req
+     - ready after EN
+     - OUT at ready, from final
+     - Step at the write
+     - Ratio to the DC step
+   * - tt
+     - 0.1506 us
+     - 60.0002 us
+     - below 1 uV
+     - 4.594 mV
+     - 0.993 (4.625 mV)
+   * - slow
+     - 0.1509 us
+     - 60.0003 us
+     - 6.6e-5 %
+     - 3.833 mV
+     - 1.002 (3.827 mV)
+   * - fast
+     - 0.1504 us
+     - 60.0001 us
+     - below 1 uV
+     - 5.513 mV
+     - 0.997 (5.530 mV)
+
+Every figure lies within its row, and within 2 ns (EN), 1 ns (ready) and
+0.3 % (ratio) of the cosim bench's at the same corner.
+
+``make gates`` on commit 3655c5b was started at the three corners and had
+not ended, after 74 minutes of CPU each, when this record was written. Until
+one run of it ends with every row printed, the gates_* rows stay on
+signoff/pending.

@@ -303,7 +303,8 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        have 0.1 ns edges through 1 kOhm and the step is capped at 2 ns
        (design notes 2.22). The whole sequence runs outside CI as make gates.
      - make gates (gates_* rows of signoff/gates/pigra_gates.toml), every
-       corner, recorded in design notes 2.22
+       corner, recorded in design notes section 5; make flops (the smallest
+       case)
    * - 33
      - CI on a busy machine: 34 minutes against the 30-minute aim, with the
        cosim bench the longest run at 511 to 872 s of CPU a corner.
