@@ -932,7 +932,8 @@ copy of each run folder with the main transient cut to 0.2 us.
 Every figure lies within its row, and within 2 ns (EN), 1 ns (ready) and
 0.3 % (ratio) of the cosim bench's at the same corner.
 
-``make gates`` on commit 3655c5b was started at the three corners and had
-not ended, after 74 minutes of CPU each, when this record was written. Until
-one run of it ends with every row printed, the gates_* rows stay on
-signoff/pending.
+``make gates`` on commit 3655c5b ended at tt with every row met, in 84
+minutes of CPU: EN 0.1506 us after en_req, ready 60.000 us after EN, OUT 0 %
+from its final value at ready, a step ratio of 0.993, Vce at most 0.567 V and
+OUT at most 1.506 V. Its slow and fast runs had not ended when this record was
+written, so the gates_* rows stay on signoff/pending for those corners.

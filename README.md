@@ -135,8 +135,9 @@ with those reference points run by hand (doc/design_notes.rst, section 5).
 | slow | 0.1509 | 60.0003 | 6.6e-5 % | 3.833 | 1.002 |
 | fast | 0.1504 | 60.0001 | below 1 uV | 5.513 | 0.997 |
 
-The run of `make gates` on commit 3655c5b had not ended when this was written, so the gates_* rows stay on
-signoff/pending until a run of it ends with every row printed.
+`make gates` on commit 3655c5b ended at tt with every row met in 84 minutes of CPU (EN 0.1506 us after
+en_req, ready 60.000 us after EN, step ratio 0.993, Vce at most 0.567 V, OUT at most 1.506 V). Its slow and
+fast runs had not ended when this was written, so the gates_* rows stay on signoff/pending for those corners.
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
 tools/plot_datasheet.py from the same run of commit cd9876d, with the core extracted.
