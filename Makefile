@@ -141,15 +141,16 @@ trim300: netlists layout
 	@grep -h '^vout_err_pct' build/trim300/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
 
 # ---- The logic's gates in transistors, outside CI ----
-# The whole sequence takes 68 to 94 minutes of CPU a corner, so the corners run
-# side by side. A missed row, or a run that fell back to the transient
-# operating point, fails the target.
+# The whole sequence takes 68 to 94 minutes of CPU a corner, so the corners
+# run side by side. A missed row, or a run that fell back to the transient
+# operating point, fails the target. make's sh has no time keyword, so time is
+# GNU time from PATH.
 GATES_CORNERS := tt slow fast
 
 gates: netlists layout
 	@rm -rf build/gates && mkdir -p build/gates
 	@for corner in $(GATES_CORNERS); do \
-	  ( /usr/bin/time -f "$$corner: %U s of CPU" $(SIGNOFF) sim signoff/gates/pigra_gates.toml logic \
+	  ( time -f "$$corner: %U s of CPU" $(SIGNOFF) sim signoff/gates/pigra_gates.toml logic \
 	      --corner $$corner --out build/gates/$$corner > build/gates/$$corner.log 2>&1; \
 	    echo $$? > build/gates/$$corner.status ) & \
 	done; wait

@@ -69,8 +69,7 @@ ports = [SUPPLY.get(name, name) for name in header[0].split()[2:]]
 if sorted(ports) != sorted(PORTS):
     sys.exit(f"extract_ctrl.sh: ports {' '.join(ports)} are not those of pigra_ctrl")
 
-# Metal that touches no transistor and no port (cut stubs inside the cells)
-# holds only capacitors, which leave a node with no DC path and a singular
+# Metal that touches no transistor and no port holds only capacitors, which leave a node with no DC path and a singular
 # matrix, so those capacitors are dropped.
 body = []
 transistors = empty = floating = 0
@@ -87,6 +86,8 @@ for line in lines:
     if not words or words[0].startswith(("*", ".subckt", ".ends")):
         continue
     words = [SUPPLY.get(name, name) for name in words]
+    if words[0][0] not in "XxCc":
+        sys.exit(f"extract_ctrl.sh: unexpected line: {line}")
     if words[0][0] in "Cc":
         if len(words) < 4:
             sys.exit(f"extract_ctrl.sh: unread capacitor: {line}")
