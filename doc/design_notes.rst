@@ -660,7 +660,8 @@ With the macro these runs at the first 12 us of the sequence (tt, tstep
 
 The stop needs the routed logic and the macro together. The macro ran clean
 under the same clock alone, with 16 switching inverters and with two
-toggling flip-flops, and the gates alone ran the whole sequence in a review.
+toggling flip-flops, and in a review the synthesised gates alone ran the
+whole sequence with 0.1 ns edges.
 Every stop came at or just after a clock edge, where the logic's fast edges
 meet a solver that has just taken a step of up to 20 ns in the macro. The
 cosim bench met the same stop as EN rose from a long step (2.26), and a step
