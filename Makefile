@@ -187,6 +187,7 @@ clean:
 RUN ?= the sign-off run in build/signoff/pigra
 
 plots: $(CORE_GDS)
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q "matplotlib==3.11.2"
 	$(PYTHON) tools/plot_datasheet.py build/signoff/pigra/spec doc
 	$(PYTHON_EXE) tools/plot_layout.py $(CORE_GDS) doc/fig_layout.png
 

@@ -1,13 +1,13 @@
 PIGRA with its control logic's gates in Icarus: enable, ready and a trim write
 * ----------------------------------------------------------------------------
-* logic_cosim.sp : pigra_ctrl's synthesised gates driving the macro
+* logic_cosim.sp : pigra_ctrl's routed gates driving the macro
 * ----------------------------------------------------------------------------
-* The synthesised netlist of pigra_ctrl runs in Icarus on the kit's Verilog
-* cell models, inside ngspice's d_cosim; make netlists compiles it. Its
-* outputs reach EN and TRIM through the kit's sg13g2_buf_1 in transistors on
-* VDDD, the drive of the logic's last gates. The same sequence with the
-* gates in transistors is benches/logic.sp. Icarus runs once in an ngspice
-* process, so the deck holds one transient.
+* The stock flow's routed netlist of pigra_ctrl, clock buffers included, runs
+* in Icarus on the kit's Verilog cell models, inside ngspice's d_cosim; make
+* netlists compiles it. Its outputs reach EN and TRIM through the kit's
+* sg13g2_buf_1 in transistors on VDDD, the drive of the logic's last gates.
+* The same sequence with the gates in transistors is benches/logic.sp. Icarus
+* runs once in an ngspice process, so the deck holds one transient.
 
 * KLU runs this deck in under half the default solver's time. OUT settles
 * up to 0.1 mV lower under it, well inside reltol.

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// pigra_ctrl_pins.sv : the synthesised pigra_ctrl with one pin a bit
+// pigra_ctrl_pins.sv : the routed pigra_ctrl with one pin a bit
 // ----------------------------------------------------------------------------
 // ngspice's d_cosim maps its input and output vectors onto the ports of the top
 // module in order, so this wrapper gives each bus bit a port of its own. The

@@ -102,7 +102,7 @@ on 8 cores, while three runs of `make gates` shared the machine.
 | OUT's step at a trim write from code 4 to 5, over a macro held at code 5 (gates in Icarus) | at least 0.8, at most 1.2 | 0.99416 |  | tt | 0.99416 | 1.0008 | met on the schematic |
 | Highest output in the run with the control logic (gates in Icarus) | at most 1.65 | 1.5117 | V | slow | 1.4998 | 1.5117 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the run with the control logic (gates in Icarus) | at most 1.4 | 0.80859 | V | slow | 0.56348 | 0.80859 | met on the schematic |
-| Self-checking bench of the control logic on its synthesised gates, in Icarus: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Self-checking bench of the control logic on its routed gates, in Icarus: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.0237e-06 | mV | tt sample 1 | 9.671e-07 | 8.0237e-06 | met on the schematic |
 | Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 2.1251e-05 | mV | slow | 1.6494e-05 | 2.1251e-05 | met on the schematic |
 | Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.7969e-05 | mV | tt temp=-20 | 8.5491e-06 | 1.7969e-05 | met on the schematic |
@@ -173,7 +173,7 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 | `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram |
 | `make gates` | runs the macro with its logic's gates in transistors at the three corners outside CI |
 | `make flops` | runs two kit flip-flops on a 2 ns and a 0.1 ns clock, the smallest case of ngspice's stop at a slow clock edge |
-| `make plots` | draws the datasheet's figures and the layout plot |
+| `make plots` | draws the datasheet's figures and the layout plot (installs matplotlib 3.11.2 if it is missing) |
 | `make ctrl` | runs the control logic's Icarus benches: the self-checking bench on the RTL and on the routed gates, and the reset test |
 | `make flow` | runs the kit's stock OpenROAD flow on pigra_ctrl at the slow and fast corners (flow/run_flow.sh) |
 | `make datasheet` | draws the figures and writes the datasheet's tables from the last sign-off run in build/signoff/pigra |
