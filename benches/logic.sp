@@ -57,25 +57,38 @@ set vce_run = 0
 set vout_peak = 0
 save v(out) v(vddd) v(en) v(trim0) v(trim1) v(trim2) v(en_req) v(ready) v(xdut.xo.c1) v(xdut.xo.c2) v(xdut.xo.xcore.e) v(xdut.xo.xcore.e2)
 
-* ---- Reset state from the logic's own operating point ----
-op
-let half = v(vddd) / 2
-let reset_wrong = abs(v(en)) + abs(v(trim0)) + abs(v(trim1)) + abs(v(vddd) - v(trim2))
-if reset_wrong > 0.05 * v(vddd)
-  echo "Error: logic: EN and TRIM are not 0 and 100 in reset"
-  quit 1
-end
-set half_v = "$&half"
-let logic_supply = v(vddd)
-set vddd_v = "$&logic_supply"
-
 * ---- Enable, ready and trim write ----
 * Steps of at most 2 ns. With steps of 20 ns or 5 ns ngspice stopped with
 * "timestep too small" at a clock edge during the start-up (design notes
 * 2.22).
+* Each figure that the transient gives starts out of range, so that a failed
+* run or measurement ends the deck below.
+let half = 0
+let logic_supply = 0
 tran 20n 77u 0 2n
 source benches/lib/vce.ctl
 source benches/lib/peak.ctl
+let half = v(vddd)[0] / 2
+let logic_supply = v(vddd)[0]
+set half_v = "$&half"
+set vddd_v = "$&logic_supply"
+
+* ---- Reset state, driven by the gates ----
+* A DC solution leaves the flip-flops without a state, and at slow a separate
+* op of the logic and the macro did not converge (design notes 2.27). The
+* transient's operating point holds the reset state with .ic, which lets go
+* at time zero; the gates hold it alone from there until the request at 1 us.
+* EN is read in logic_sequence.ctl.
+let trim0_high = 1e3
+let trim1_high = 1e3
+let trim2_low = -1e3
+meas tran trim0_high max v(trim0) from=0 to=1u
+meas tran trim1_high max v(trim1) from=0 to=1u
+meas tran trim2_low min v(trim2) from=0 to=1u
+if half < 0.25 | trim0_high > 0.1 * half | trim1_high > 0.1 * half | trim2_low < 1.9 * half
+  echo "Error: logic: TRIM is not 100 in reset, or the transient gave no value"
+  quit 1
+end
 
 source benches/lib/logic_sequence.ctl
 

@@ -785,6 +785,35 @@ same clock edge on which the synchroniser raises EN (1.150 to 1.152 us), so
 the solver reaches EN with the short steps after a breakpoint, and every run
 since has ended. A breakpoint 50 ns before the edge did not help in 6 runs.
 
+2.27 The logic bench's own operating point
+------------------------------------------
+
+``make gates`` on commit 2def466 ended at tt and fast with every row met and
+printed no row at slow. The deck's first analysis there, an op of the logic
+and the macro that read the reset state, failed after gmin and source
+stepping ("Transient op failed, timestep too small", in an npn13G2 of the
+core). Its checks then read vectors that did not exist: ngspice printed the
+errors and went on, the 77 us transient ran to its end, and the sequence's
+measurements failed for want of their threshold, so signoff read no value
+and ``make gates`` failed. The same op had converged at slow on commit
+cd9876d, with another extraction of the same GDS (Magic orders the
+capacitors differently from run to run); whether that order decides it was
+not tried.
+
+In a DC solution the flip-flops hold no state, so that op had to find the
+reset state that the gates drive. The transient's own operating point
+holds EN and TRIM at their reset values with .ic and converged at every
+corner in every run. The deck now has no separate op: VDDD comes from the
+transient's first point, and the reset state is read over the transient's
+first microsecond, after .ic has let go, where the gates alone hold it
+(TRIM0 and TRIM1 at most 5 % of VDDD, TRIM2 within 5 % of it, and EN read
+in logic_sequence.ctl as before). Each value starts out of range, so a
+failed transient or measurement ends the deck with an error. Run by hand at
+slow on the failing run's netlist with the transient cut to 1.2 us: TRIM0
+8.4 uV, TRIM1 0.44 mV, TRIM2 1.07999 V of 1.08 V. A small deck whose
+transient fails ends with the error, and one whose node lies in range does
+not.
+
 3. Crossings outside CI
 =======================
 

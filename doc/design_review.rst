@@ -314,3 +314,13 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        The logic bench runs outside CI.
      - .ci/run on a clean clone of commit cd9876d, 20 min 51 s on 8 cores
        with three runs of make gates beside it
+   * - 34
+     - make gates at slow: the logic bench's separate op of the gates and
+       the macro did not converge, the deck went on past its failed checks,
+       and the run printed no row.
+     - Blocking
+     - The reset state is read from the transient's first microsecond,
+       whose operating point holds it with .ic, and every value starts out of
+       range so that a failed run ends the deck (design notes 2.27).
+     - make gates (gates_* rows of signoff/gates/pigra_gates.toml), every
+       corner, recorded in design notes section 5
