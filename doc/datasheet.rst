@@ -197,7 +197,7 @@ samples at the typical corner.
 
 The table below holds every row of the sign-off configuration with its
 limit, its typical figure (the median of the typical corner's values) and
-its worst figure over the corners, from the CI run of commit cd9876d. The last column names the
+its worst figure over the corners, from the CI run of commit 53b00e7. The last column names the
 netlist that each figure comes from. Rows after the loop's gain margin are the
 project's own.
 
@@ -271,7 +271,7 @@ transistor simulations of the macro with the extracted core, runs the model
 in Icarus, and compares it with a separate transistor sweep from -20 to 85 C
 in 5 C steps at codes 0, 7 and the searched code, at 1 mA and the corner's
 supply. tau is set so that the model reaches 1% in the same time as the
-transistors after enable. The parameters from the CI run of commit cd9876d are given below.
+transistors after enable. The parameters from the CI run of commit 53b00e7 are given below.
 
 .. include:: datasheet_model.rst
 
@@ -279,7 +279,7 @@ transistors after enable. The parameters from the CI run of commit cd9876d are g
 =================
 
 Figures 1 to 7 are drawn by tools/plot_datasheet.py from the CI run of commit cd9876d, with the core
-extracted. Figure 8 is drawn by tools/plot_layout.py from the core's layout.
+extracted; the CI run of commit 53b00e7 gave the same figures in every row. Figure 8 is drawn by tools/plot_layout.py from the core's layout.
 
 .. figure:: fig_tempco.png
 

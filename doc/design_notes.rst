@@ -665,9 +665,9 @@ whole sequence with 0.1 ns edges.
 Every stop came at or just after a clock edge, where the logic's fast edges
 meet a solver that has just taken a step of up to 20 ns in the macro. The
 cosim bench met the same stop as EN rose from a long step (2.26), and a step
-cap of 5 ns removed it in the 12 us run, so the cause was not narrowed
-further. The bench now caps the step at 5 ns (``tran 20n 77u 0 5n``), a
-tighter setting than the default of 20 ns.
+cap of 5 ns removed it in the 12 us run at tt but not at slow, so the cause
+was not narrowed further. The bench now caps the step at 2 ns
+(``tran 20n 77u 0 2n``), against the 20 ns of the other benches.
 
 ``make gates`` runs the whole sequence in this form at the three corners.
 Its record is in section 5.
@@ -906,6 +906,11 @@ belong to ``make gates`` (section 5).
 For signoff/pigra_core.toml, PEX, LVS and DRC passed, phase_margin_core read
 63.3 degrees at worst on the extracted core (fast, 85 C), and the layout fault
 was caught.
+
+The ``.ci/run`` on a clean clone of commit 53b00e7 (21 min 43 s, every step
+passed, with three runs of ``make gates`` on the same machine) gave SIGNOFF
+PASS on both configurations and the same figure in every row. The release
+was not run again on it.
 
 The first release run, on a clean clone of commit 27171a6, failed both
 configurations: pigra on the four gate-level rows, which gave no value

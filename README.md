@@ -53,14 +53,15 @@ The macro has the following ports.
 ## 3. Results
 
 The first table below is the `signoff run signoff/pigra.toml` of `.ci/run` on a clean clone of commit
-cd9876d on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
+53b00e7 on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
 simulated from its extracted layout and the other blocks from their schematics with estimated wire
 loads; the sign-off command labels such rows "on the schematic" because not every block is drawn. The
 trim rows hold 30 fixed-seed mismatch samples. The rows from the loop's gain margin on are the
 project's own. The rows marked "gates in Icarus" run pigra_ctrl's routed gates in Icarus inside
 ngspice, with transistor output buffers. The verdict was SIGNOFF PASS, with the three planted faults
-caught; the stretch row at 100 kHz is missed and gates nothing. The whole `.ci/run` took 20 min 51 s
-on 8 cores, while three runs of `make gates` shared the machine.
+caught; the stretch row at 100 kHz is missed and gates nothing. The whole `.ci/run` took 21 min 43 s
+on 8 cores, while three runs of `make gates` shared the machine. Every figure in both tables is the
+same as in the CI run of commit cd9876d.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,11 +118,11 @@ on the extracted core, with the other five blocks as plain SPICE.
 |---|---|---|---|---|---|---|---|
 | Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C, with pigra_core drawn and extracted | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met |
 
-`signoff run --release` was then run once on each configuration in the same clone of commit cd9876d,
-and both verdicts were SIGNOFF PASS: signoff/pigra.toml with 42 of 42 spec items and 3 of 3 faults
-caught, signoff/pigra_core.toml with DRC, LVS, PEX, its row and its layout fault. PIGRA is signed off
-with the core drawn and the other analog blocks as schematics. The rows of the five blocks still to be
-drawn, each in a configuration of its own, stand on signoff/pending.
+`signoff run --release` was run once on each configuration in a clean clone of commit cd9876d, after
+its `.ci/run`, and both verdicts were SIGNOFF PASS: signoff/pigra.toml with 42 of 42 spec items and 3
+of 3 faults caught, signoff/pigra_core.toml with DRC, LVS, PEX, its row and its layout fault. PIGRA is
+signed off with the core drawn and the other analog blocks as schematics. The rows of the five blocks
+still to be drawn, each in a configuration of its own, stand on signoff/pending.
 
 `make gates` runs the same sequence with the logic's gates in transistors, extracted from the routed
 layout, outside CI (section 5.7). Its first run, on commit cd9876d, reached the end of the 77 us
@@ -140,7 +141,7 @@ en_req, ready 60.000 us after EN, step ratio 0.993, Vce at most 0.567 V, OUT at 
 fast runs had not ended when this was written, so the gates_* rows stay on signoff/pending for those corners.
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
-tools/plot_datasheet.py from the same run of commit cd9876d, with the core extracted.
+tools/plot_datasheet.py from the CI run of commit cd9876d, with the core extracted.
 
 ![Trimmed output against temperature](doc/fig_tempco.png)
 
