@@ -141,7 +141,7 @@ trim300: netlists layout
 	@grep -h '^vout_err_pct' build/trim300/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
 
 # ---- The logic's gates in transistors, outside CI ----
-# The whole sequence takes 68 to 94 minutes of CPU a corner, so the corners
+# The whole sequence takes 88 to 121 minutes of CPU a corner, so the corners
 # run side by side. A missed row, or a run that fell back to the transient
 # operating point, fails the target. make's sh has no time keyword, so time is
 # GNU time from PATH.

@@ -236,7 +236,7 @@ transistor-level macro through the kit's sg13g2_buf_1 in transistors, at
 every corner: en_req starts the macro, ready rises 60 us after EN with OUT
 settled, and a trim write moves OUT by one step. The same sequence with the
 routed gates in transistors, extracted with their wiring, runs outside CI and
-gives the same figures within 2 ns and 0.3 % (section 9).
+gives the same figures within 2 ns and 0.1 % (section 9).
 
 6. Trim procedure
 =================
@@ -333,12 +333,12 @@ to. With 5 us edges it reaches 1.57 V. No row holds this yet.
 With pigra_ctrl's gates in transistors, ngspice stops with "timestep too
 small" at a clock edge during the start-up unless the time step is capped at
 2 ns. So capped, the macro with its routed and extracted gates ran the whole
-sequence at the three corners in 68 to 94 minutes of CPU each (make gates on
-commit cd9876d, with its DC reference points run by hand, on the macro's
-schematics with the core extracted): EN 0.150 to 0.151 us after en_req,
-ready 60.000 us after EN with OUT settled, and a trim write whose step is
-0.993 to 1.002 of the DC step. These runs are too long for the sign-off run,
-which holds the same sequence with the gates in Icarus.
+sequence at the three corners in 88 to 121 minutes of CPU each (make gates on
+commit 53b00e7, on the macro's schematics with the core extracted), with
+every row met: EN 0.150 to 0.151 us after en_req, ready 60.000 us after EN
+with OUT settled, and a trim write whose step is 0.993 to 1.002 of the DC
+step. These runs are too long for the sign-off run, which holds the same
+sequence with the gates in Icarus.
 
 PSRR at 100 kHz misses the 35 dB stretch row, because the loop crosses over
 near 85 to 100 kHz and has no gain left there.

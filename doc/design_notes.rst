@@ -968,7 +968,58 @@ Every figure lies within its row, and within 2 ns (EN), 1 ns (ready) and
 0.3 % (ratio) of the cosim bench's at the same corner.
 
 ``make gates`` on commit 3655c5b ended at tt with every row met, in 84
-minutes of CPU: EN 0.1506 us after en_req, ready 60.000 us after EN, OUT 0 %
-from its final value at ready, a step ratio of 0.993, Vce at most 0.567 V and
-OUT at most 1.506 V. Its slow and fast runs had not ended when this record was
-written, so the gates_* rows stay on signoff/pending for those corners.
+minutes of CPU; its slow and fast runs were ended with the session that had
+started them. On commit 2def466 it ended at tt and fast with every row met
+and printed no row at slow, where the deck's separate op did not converge
+(2.27).
+
+On commit 53b00e7, with the extracted netlist of that failed run, ``make
+gates`` ended at every corner with every row met and exit status 0. The
+three runs took 129 minutes of wall time side by side, with a ``.ci/run`` on
+the same machine for their first 31 minutes. OUT at ready is its distance
+from the final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 11 15 10 10 8
+
+   * - Corner
+     - EN after en_req
+     - ready after EN
+     - OUT at ready, from final
+     - Step at the write
+     - Ratio to the DC step
+     - Highest Vce
+     - Highest OUT
+     - CPU
+   * - tt
+     - 0.1506 us
+     - 60.0002 us
+     - 0 %
+     - 4.594 mV
+     - 0.993 (4.625 mV)
+     - 0.567 V
+     - 1.5062 V
+     - 98 min
+   * - slow
+     - 0.1509 us
+     - 60.0003 us
+     - 6.6e-5 %
+     - 3.833 mV
+     - 1.002 (3.827 mV)
+     - 0.809 V
+     - 1.5117 V
+     - 121 min
+   * - fast
+     - 0.1504 us
+     - 60.0001 us
+     - 0 %
+     - 5.513 mV
+     - 0.997 (5.530 mV)
+     - 0.563 V
+     - 1.4998 V
+     - 88 min
+
+Every figure lies within its row, and within 2 ns (EN), 1 ns (ready), 0.1 %
+(ratio) and 0.3 mV (Vce) of the cosim bench's in the CI run of commit
+53b00e7 at the same corner.

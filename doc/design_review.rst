@@ -274,7 +274,8 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - None found in three attempts (design notes 2.22). The same gates run in
        Icarus inside ngspice and drive the macro through kit buffers in
        transistors.
-     - cosim bench (logic_* rows); logic bench rows gates_* on signoff/pending
+     - cosim bench (logic_* rows); the logic bench's gates_* rows stood on
+       signoff/pending until make gates ended at every corner (rows 32, 34)
    * - 30
      - Build of the cosim bench, tt: an input band of 0.4 to 0.6 VDDD gave
        the gates unknown clock edges; the counter never reached ready, and

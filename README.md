@@ -125,20 +125,15 @@ signed off with the core drawn and the other analog blocks as schematics. The ro
 still to be drawn, each in a configuration of its own, stand on signoff/pending.
 
 `make gates` runs the same sequence with the logic's gates in transistors, extracted from the routed
-layout, outside CI (section 5.7). Its first run, on commit cd9876d, reached the end of the 77 us
-transient at all three corners, in 68 (tt), 94 (slow) and 72 (fast) minutes of CPU, and then stopped in
-the deck's DC reference points, which commit 3655c5b mends. The table below combines its transient
-with those reference points run by hand (doc/design_notes.rst, section 5).
+layout, outside CI (section 5.7). On commit 53b00e7 it ended at all three corners with every row met,
+on the macro's schematics with the core extracted; the table below is that run. doc/design_notes.rst,
+section 5, records it with the earlier runs and their failures.
 
-| Corner | EN after en_req (us) | ready after EN (us) | OUT at ready, from final | Trim step (mV) | Ratio to the DC step |
-|---|---|---|---|---|---|
-| tt | 0.1506 | 60.0002 | below 1 uV | 4.594 | 0.993 |
-| slow | 0.1509 | 60.0003 | 6.6e-5 % | 3.833 | 1.002 |
-| fast | 0.1504 | 60.0001 | below 1 uV | 5.513 | 0.997 |
-
-`make gates` on commit 3655c5b ended at tt with every row met in 84 minutes of CPU (EN 0.1506 us after
-en_req, ready 60.000 us after EN, step ratio 0.993, Vce at most 0.567 V, OUT at most 1.506 V). Its slow and
-fast runs had not ended when this was written, so the gates_* rows stay on signoff/pending for those corners.
+| Corner | EN after en_req (us) | ready after EN (us) | OUT at ready, from final (%) | Trim step (mV) | Ratio to the DC step | Highest Vce (V) | Highest OUT (V) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.1506 | 60.0002 | 0 | 4.594 | 0.993 | 0.567 | 1.5062 | 98 |
+| slow | 0.1509 | 60.0003 | 6.6e-05 | 3.833 | 1.002 | 0.809 | 1.5117 | 121 |
+| fast | 0.1504 | 60.0001 | 0 | 5.513 | 0.997 | 0.563 | 1.4998 | 88 |
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
 tools/plot_datasheet.py from the CI run of commit cd9876d, with the core extracted.
@@ -274,7 +269,7 @@ buffers.
 The macro's run with its logic has two forms. In CI the cosim bench (benches/logic_cosim.sp) runs the
 gates in Icarus inside ngspice's d_cosim, without the cells' delays, and drives EN and TRIM through the
 kit's sg13g2_buf_1 in transistors at every corner. The same sequence with the gates in transistors
-(benches/logic.sp) costs 68 to 94 minutes of CPU a corner, which CI cannot hold, so it runs outside CI as
+(benches/logic.sp) costs 88 to 121 minutes of CPU a corner, which CI cannot hold, so it runs outside CI as
 `make gates`, whose results are recorded in section 3. The whole sequence was chosen over a short
 gate-level window in CI. A window of a few microseconds would end inside the start-up, before OUT has
 settled, so it could hold neither the ready check nor the trim step, and it is in the start-up that
