@@ -16,7 +16,7 @@ CTRL_SPICE := build/logic/pigra_ctrl.spice
 CTRL_VVP  := build/logic/pigra_ctrl_pins.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 gates flops plots datasheet ctrl flow ci clean
+.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 trim_crossings gates flops plots datasheet ctrl flow ci clean
 
 all: netlists layout
 
@@ -133,12 +133,48 @@ crossings: netlists layout build/crossings.toml
 	    --out build/crossings/$$corner; \
 	done
 
-# ---- 300 mismatch samples of the trim bench, outside CI ----
+# ---- The trim bench over many mismatch samples, outside CI ----
+# trim300: 300 samples at the typical corner. trim_crossings: 30 samples at
+# each passive crossing, where the row's limit is not the specification's
+# (it names the typical process) and the code range can run out. Each prints
+# the codes chosen, the lowest and highest output error after trim, the
+# largest move of a DC point that stands (op_confirmed_trim), the samples
+# whose swept points the search replaced by settled values, and every run
+# that chose no code, with its error. A run that chose no code, or a DC
+# point that moved more than 0.1 mV, fails the target.
+TRIM_CROSSINGS := ss_bcs ff_wcs
+
+define trim_summary
+	@echo "==== $(1)"
+	@echo "trim codes over the samples:"
+	@grep -h '^trim_code' $(1)/spec/trim/*/run.log | sort | uniq -c
+	@echo "output error after trim (%), lowest and highest:"
+	@grep -h '^vout_err_pct' $(1)/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
+	@echo "largest move of a DC point that stands (mV):"
+	@grep -h '^op_dev_mv' $(1)/spec/trim/*/run.log | sort -g -k3 | tail -n 1
+	@echo "samples with swept points replaced by settled values:"
+	@grep -l 'stands in for it' $(1)/spec/trim/*/run.log | sed 's|/run.log||; s|.*/||' | tr '\n' ' '; echo
+	@echo "runs that fell back to the transient operating point:"
+	@grep -l 'Transient op started' $(1)/spec/trim/*/run.log | sed 's|/run.log||; s|.*/||' | tr '\n' ' '; echo
+	@status=0; for log in $(1)/spec/trim/*/run.log; do \
+	  grep -q '^trim_code' $$log || { echo "no code: $$log: $$(grep -m 1 Error $$log)"; status=1; }; \
+	done; \
+	grep -h '^op_dev_mv' $(1)/spec/trim/*/run.log | awk '$$3 > 0.1 { bad = 1 } END { exit bad }' \
+	  || { echo "a DC point moved more than 0.1 mV"; status=1; }; \
+	exit $$status
+endef
+
 trim300: netlists layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 --out build/trim300
-	@echo "trim codes over the samples:"
-	@grep -h '^trim_code' build/trim300/spec/trim/*/run.log | sort | uniq -c
-	@grep -h '^vout_err_pct' build/trim300/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
+	$(call trim_summary,build/trim300)
+
+trim_crossings: netlists layout build/crossings.toml
+	@for corner in $(TRIM_CROSSINGS); do \
+	  $(SIGNOFF) sim build/crossings.toml trim --corner $$corner --samples 30 --out build/trim_crossings/$$corner \
+	    > build/trim_crossings_$$corner.log 2>&1 || echo "$$corner: signoff sim ended with an error"; \
+	done
+	$(call trim_summary,build/trim_crossings/ss_bcs)
+	$(call trim_summary,build/trim_crossings/ff_wcs)
 
 # ---- The logic's gates in transistors, outside CI ----
 # The whole sequence takes 88 to 121 minutes of CPU a corner, so the corners

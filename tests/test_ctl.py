@@ -60,6 +60,38 @@ def test_trim_search_known(tmp_path, offset, slope, best):
     assert value(result.stdout, "vout_after") == pytest.approx(expected, abs=1e-6)
     assert value(result.stdout, "vce_after") == pytest.approx(0.6, abs=1e-6)
     assert value(result.stdout, "step") == pytest.approx(slope * 1000, abs=1e-3)
+    assert value(result.stdout, "moved") == pytest.approx(0, abs=1e-6)
+    assert value(result.stdout, "replaced") == 0
+
+
+@pytest.mark.parametrize("false_mv", [2, 17, -30])
+def test_trim_search_replaces_false_points(tmp_path, false_mv):
+    """Every DC point lies false_mv from the settled state: the search must
+    take the settled values and still pick code 4."""
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "trim_known.sp").read_text()
+    text = text.replace(".param false_mv = 0", f".param false_mv = {false_mv}")
+    case = tmp_path / "trim_known.sp"
+    case.write_text(text)
+    result = ngspice(case, deck)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert value(result.stdout, "picked") == 4
+    assert value(result.stdout, "replaced") == pytest.approx(abs(false_mv), abs=1e-3)
+    assert value(result.stdout, "moved") == pytest.approx(abs(false_mv), abs=1e-3)
+    assert "stands in for it" in result.stdout
+
+
+def test_trim_search_no_settled_state(tmp_path):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "trim_known.sp").read_text().replace(".param drift_mv = 0", ".param drift_mv = 1")
+    case = tmp_path / "trim_known.sp"
+    case.write_text(text)
+    result = ngspice(case, deck)
+    assert result.returncode != 0
+    assert "picked = " not in result.stdout
+    assert "Error: trim_search: code" in result.stdout
 
 
 def test_trim_search_missing_output(tmp_path):
@@ -73,6 +105,44 @@ def test_trim_search_missing_output(tmp_path):
     assert result.returncode != 0
     assert "picked = " not in result.stdout
     assert "Error: trim_search" in result.stdout
+
+
+# ==============================================================================
+# Operating point confirmed by a transient
+# ==============================================================================
+
+def op_check_run(tmp_path, text):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    case = tmp_path / "op_check_known.sp"
+    case.write_text(text)
+    return ngspice(case, deck).stdout
+
+
+@pytest.mark.parametrize("first, second", [("2.0", "0.5"), ("0.5", "2.0")])
+def test_op_check_known(tmp_path, first, second):
+    text = (CASES / "op_check_known.sp").read_text()
+    text = text.replace("alterparam step_mv = 2.0\n", "alterparam step_mv = FIRST\n")
+    text = text.replace("alterparam step_mv = 0.5\n", f"alterparam step_mv = {second}\n")
+    text = text.replace("alterparam step_mv = FIRST\n", f"alterparam step_mv = {first}\n")
+    output = op_check_run(tmp_path, text)
+    assert value(output, "first") == pytest.approx(float(first), abs=1e-4)
+    assert value(output, "largest") == pytest.approx(2.0, abs=1e-4)
+    assert value(output, "indexed") == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("broken", [
+    # the transient stops at 1 us with an expression out of range
+    ("{step_mv} / 1000 * v(st)", "sqrt(1u - time) * 0"),
+    # OUT is missing, so neither the reference nor the end can be read
+    ("BOUT out 0", "BOUT other 0"),
+])
+def test_op_check_cannot_read(tmp_path, broken):
+    text = (CASES / "op_check_known.sp").read_text().replace(*broken)
+    text = text.replace("ROUT out 0", "ROUT other 0") if broken[1].startswith("BOUT") else text
+    output = op_check_run(tmp_path, text)
+    for name in ("first", "largest", "indexed"):
+        assert value(output, name) >= 1e9
 
 
 # ==============================================================================
