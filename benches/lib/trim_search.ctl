@@ -22,15 +22,16 @@
 * the mean step over the confirmed codes around it, trim_move_mv the largest
 * distance of a DC point (a swept point, or a transient's own operating
 * point) from its code's settled value, and trim_swept_mv the largest of a
-* replaced swept point (0 when none was). Every analysis here runs at 27 C: set temp lasts
-* until the next reset, and the last reset gives the deck its own
-* temperature back. (The option command, read from a sourced script, does
-* not reach the circuit.)
+* replaced swept point (0 when none was).
+*
+* Every analysis here runs at 27 C. The sweep steps the temperature itself,
+* and for a transient set temp holds until the next reset, so the last reset
+* gives the deck its own temperature back. (The option command, read from a
+* sourced script, does not reach the circuit.)
 
 alterparam vsearch = 1
 reset
-set temp = 27
-dc vcode 0 7 1
+dc vcode 0 7 1 temp 27 27 1
 set trim_plot = "$curplot"
 source benches/lib/vce.ctl
 
