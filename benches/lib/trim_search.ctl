@@ -87,8 +87,9 @@ while trim_open > 0
       let trim_hi = 1e9
       let trim_last = time[length(time) - 1]
       if trim_last > 9.99e-6
-        meas tran trim_lo min v(out) from=5u to=10u
-        meas tran trim_hi max v(out) from=5u to=10u
+        let trim_tail = v(out) * (time ge 5e-6) + v(out)[length(v(out)) - 1] * (time lt 5e-6)
+        let trim_lo = vecmin(trim_tail)
+        let trim_hi = vecmax(trim_tail)
         let trim_flat = abs(v(out)[length(v(out)) - 1] - v(out)[0]) * 1000
         let trim_end = (v(out)[length(v(out)) - 1] - 1.5) * 1e6
       end
