@@ -17,7 +17,9 @@ findings 11 to 14. Findings 26 to 30 were met while the control logic, the
 model bench and the benches of the macro with its logic were built, and were
 not reviewed by others. A review of the drawn core and the logic ran CI on a
 clean clone, read the configurations and the pending list, reran the failing
-cases by hand and added findings 31 to 33. The table in section 2 keeps each
+cases by hand and added findings 31 to 33. Findings 34 to 39 were met in the
+gate-level runs and in the trim bench at the passive crossings, and were not
+reviewed by others. The table in section 2 keeps each
 finding with its failing case, its severity, the fix or the reason for none, and
 the bench or run of this project that covers it. The fixes ease no limit of the
 PIGRA specification.
@@ -325,3 +327,49 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        range so that a failed run ends the deck (design notes 2.27).
      - make gates (gates_* rows of signoff/gates/pigra_gates.toml), every
        corner, recorded in design notes section 5
+   * - 35
+     - Trim bench with 30 samples at the passive crossings: op_dev_mv read
+       0.02 to 1.9 mV in 24 of 30 ff_wcs and 26 of 30 ss_bcs samples, and
+       about 1 mV at slow and fast in every sign-off run, unjudged. The
+       confirming transient ran at the corner's temperature, the DC points
+       at 27 C.
+     - Blocking
+     - The search runs every analysis at 27 C, and the trim bench takes its
+       figures from the search (design notes 2.28, item 1).
+     - Trim bench (op_confirmed_trim) in the sign-off run; make
+       trim_crossings
+   * - 36
+     - Three ff_wcs samples chose codes from points 57 to 60 % low, and seven
+       of 300 typical samples fell back: ngspice's transient fallback ran
+       10 us, which ends in the soft start.
+     - Blocking
+     - The fallback runs 100 us in steps of at most 20 ns, and reaches the
+       value that a transient from an enable settles to (design notes 2.28,
+       item 2).
+     - make trim300 and make trim_crossings
+   * - 37
+     - Swept points continued from a false start lay up to 23 mV from the
+       settled state, and the search chose from them.
+     - Blocking
+     - The chosen code and its neighbours are confirmed by transients, a
+       point off by more than 0.1 mV is replaced by its settled value, and
+       the choice is made again (design notes 2.28, item 3).
+     - Known-answer cases of the search in tests/test_ctl.py; make trim300
+       and make trim_crossings
+   * - 38
+     - op_check.ctl read a transient that failed or stopped short as no
+       move.
+     - Blocking
+     - A reference or transient that cannot be read gives a move of 1e9 mV
+       or more (design notes 2.28, item 5).
+     - Known-answer cases of op_check.ctl in tests/test_ctl.py
+   * - 39
+     - In some ff_wcs samples the swept point and a fresh operating point
+       lay 0.113 to 0.114 mV from the settled value, against the 0.1 mV of
+       op_confirmed_trim.
+     - Caveat
+     - None: Newton at reltol 1e-4 stops that close, the settled value
+       stands in, and the chosen code is the same. Three attempts are
+       recorded in design notes 2.28, and the samples are in
+       signoff/pending.
+     - make trim_crossings
