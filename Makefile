@@ -138,10 +138,11 @@ crossings: netlists layout build/crossings.toml
 # each passive crossing, where the row's limit is not the specification's
 # (it names the typical process) and the code range can run out. Each prints
 # the codes chosen, the lowest and highest output error after trim, the
-# largest move of a DC point that stands (op_confirmed_trim), the samples
-# whose swept points the search replaced by settled values, and every run
-# that chose no code, with its error. A run that chose no code, or a DC
-# point that moved more than 0.1 mV, fails the target.
+# largest distance of a DC point from its settled value (op_confirmed_trim),
+# the samples whose swept points the search replaced by settled values, the
+# runs that fell back to the transient operating point, and every run that
+# chose no code, with its error. A run that chose no code, or a DC point
+# more than 0.1 mV from its settled value, fails the target.
 TRIM_CROSSINGS := ss_bcs ff_wcs
 
 define trim_summary
@@ -150,7 +151,7 @@ define trim_summary
 	@grep -h '^trim_code' $(1)/spec/trim/*/run.log | sort | uniq -c
 	@echo "output error after trim (%), lowest and highest:"
 	@grep -h '^vout_err_pct' $(1)/spec/trim/*/run.log | sort -g -k3 | sed -n '1p;$$p'
-	@echo "largest move of a DC point that stands (mV):"
+	@echo "largest distance of a DC point from its settled value (mV):"
 	@grep -h '^op_dev_mv' $(1)/spec/trim/*/run.log | sort -g -k3 | tail -n 1
 	@echo "samples with swept points replaced by settled values:"
 	@grep -l 'stands in for it' $(1)/spec/trim/*/run.log | sed 's|/run.log||; s|.*/||' | tr '\n' ' '; echo

@@ -835,85 +835,85 @@ failing run folder, run by hand.
    1.18 mV in the CI run of 53b00e7), unjudged, because the row holds the
    typical corner's samples. Two solutions 1.43 mV apart in one ff_wcs
    sample were this drift, not a second state.
-2. The transient fallback stopped in the soft start. Where Newton, gmin and
-   source stepping all fail (a singular matrix at an rppd chain node of the
-   core's divider), ngspice falls back to 10 us of transient from the
-   supplies switched on with EN high. In ff_wcs sample 3 that point had OUT
-   at 0.57 V and SSN at 0.89 V. With the fallback run for 200 us the point
-   at code 0 was 1.460390 V, and a transient from an enable at the same code
-   held 1.460390 V from 60 to 104 us. Steps of 100 ns stopped with
-   "timestep too small" in two of 30 ff_wcs samples, and 20 ns steps, as in
-   the start-up bench, ran.
+2. Newton met a singular matrix. From the starting guess of dcpoint.inc,
+   Newton, gmin stepping and source stepping failed in six of the 30 ff_wcs
+   samples with "singular matrix" at an internal node of an rppd chain of
+   the core's divider, where the iteration left both neighbouring units with
+   no conductance. ngspice then fell back to 10 us of transient from the
+   supplies switched on with EN high, which ends in the soft start (ff_wcs
+   sample 3: OUT at 0.57 V, SSN at 0.89 V).
 3. Swept points after a false start lie off the settled state. In the same
    sample the sweep went on from the fallback's point. Code 1 lay 6.9 mV
    above code 0 against a 4.5 mV step, and code 7 read 1.494054 V where a
    transient from an enable settles to 1.492083 V. A transient started from
-   the swept point at code 7 (every node set with .ic) left it within 5 us
-   and held 1.491969 V, so it is no stable state. The node voltages of the
-   two points differ only along the loop (VB by 1.05 mV, VCAS by 1.0 mV,
-   C1 and C2 by 0.47 mV), while S, LAG and SSN agree within 0.25 mV, 4 uV and
-   1 uV. No node holds a second state. The points 57 to 60 % low were
-   fallback points taken again for the trimmed point.
-4. Newton at reltol 1e-4 stops about 0.11 mV off. In three ff_wcs samples
-   (7, 11 and 29) the swept point and a fresh operating point at codes 6 and
-   7 lay 0.113 to 0.114 mV from the value that the transient from them
-   settles to, as a transient from a swept point did in item 3 (0.114 mV
-   from the enable's value). At reltol 1e-4 Newton may stop within
-   0.15 mV of OUT. Not mended; see the attempts below.
+   the swept point at code 7 (every node set with .ic) left it within 5 us,
+   so it is no stable state. The node voltages of the two points differ
+   only along the loop (VB by 1.05 mV, VCAS by 1.0 mV, C1 and C2 by
+   0.47 mV), while S, LAG and SSN agree within 0.25 mV, 4 uV and 1 uV. No
+   node holds a second state. The points 57 to 60 % low were fallback
+   points taken again for the trimmed point.
+4. Newton stopped 0.11 mV off. In three ff_wcs samples (7, 11 and 29) the
+   swept point and a fresh operating point at codes 6 and 7 lay 0.113 to
+   0.114 mV from the value that a transient from them settles to, with no
+   fallback.
 5. op_check.ctl read a transient that failed or stopped short as no move,
    because a failed let keeps the last value and a transient cut short
    ends on a point of its own. Found while writing its known-answer case.
 
-Mends. The fallback now runs 100 us with steps of at most 20 ns ([spice]
-init of signoff/pigra.toml). The search (benches/lib/trim_search.ctl) runs
-every analysis at 27 C, and takes each code's value from points that the
-circuit settles to. The chosen code and the codes on either side are each
-confirmed by 10 us of transient from a fresh operating point at that code.
-OUT must stay within 0.01 mV over the last 5 us, or the deck ends with an
-error that names the code. A swept point more than 0.1 mV from the
-transient's end is replaced by that value, with a line in the log, and the
-choice is made again until the chosen code and its neighbours are settled
-values. The output rises with the code, so neighbours on either side of
-1.5 V, or a chosen end code, leave no other code nearer, and the search
-checks that they do. op_dev_mv of the trim bench is the largest distance
-of any DC point that the search read from its code's settled value, so a
-replaced point stays a miss of op_confirmed_trim with its cause in the log.
-The trim bench takes its figures from the search and runs no analysis of
-its own. op_check.ctl gives a move of 1e9 mV or more when its reference
-or its transient cannot be read. The known-answer cases in
-tests/test_ctl.py hold a sweep whose every point lies 2, 17 or -30 mV off
-and one that never settles.
-
-Attempts on item 4, on ff_wcs sample 7 by hand (commit bc204c7's search):
+The attempts on items 2 to 4 are listed below, on ff_wcs sample 7 (item 4)
+and samples 3, 16 and 23 (item 2), each by hand on a copy of its run folder.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 30 30
 
    * - Attempt
-     - Fresh point from its settled value
-     - Swept point from its settled value
-     - CPU time
-   * - reltol 1e-4, as the sign-off runs
-     - 0.1136 mV
-     - 0.1136 mV, replaced
+     - Result
+     - CPU time of sample 7
+   * - Fallback run for 200 us in 100 ns steps
+     - Sample 3's point at code 0 is 1.460390 V, which a transient from an
+       enable holds from 60 to 104 us. Samples 16 and 23 stop with
+       "timestep too small"; in 20 ns steps 3, 11 and 30 do.
+     - unchanged, no fallback
+   * - Search confirming its points by transients (below), reltol 1e-4
+     - Right codes, but fresh points 0.1136 mV off (item 4)
      - 73 s
-   * - reltol 1e-5 for the whole search
-     - 4.5e-6 mV
-     - 0.113 mV, replaced
+   * - The same, reltol 1e-5 for the whole search
+     - Fresh points 4.5e-6 mV off, swept points still 0.113 mV off
      - 121 s
-   * - reltol 1e-5 for the confirming transients alone
-     - 4.5e-6 mV
-     - 0.113 mV, replaced
+   * - The same, reltol 1e-5 for the confirming transients alone
+     - Fresh points 4.5e-6 mV off, swept points still 0.113 mV off
      - 129 s
+   * - rshunt = 1e12 (1 pS from every node to ground)
+     - No singular matrix and no fallback. Samples 3, 7, 16 and 23 choose
+       codes 7, 7, 5 and 7 with op_dev_mv of 2.1e-5, 8.8e-6, 4.1e-6 and
+       6.8e-6 mV, and the first two the same output after trim as their
+       settled values gave.
+     - 15 s
 
-The swept point stays 0.113 mV off at either tolerance, and the settled
-value replaces it, so the chosen code is the same. A tighter tolerance on
-the confirmations makes every deck that trims nearly twice as slow (the
-search runs in 75 run folders of the sign-off run), and a fallback
-at reltol 1e-5 with steps of 100 ns stopped with "timestep too small" in
-ff_wcs sample 3 (20 ns steps were not tried at that tolerance). The
-distance stays in op_dev_mv, and the samples are listed in signoff/pending.
+rshunt mends items 2 to 4 at their cause. Its 1 pS draws 3.3 pA at most
+from a node, against 0.45 uA in the smallest branch of the circuit. It is
+in the sign-off options of signoff/pigra.toml, so every bench takes it.
+The fallback stays at 200 us in 100 ns steps for a case that still meets
+it, and such a run either reaches the settled state or fails.
+
+The search (benches/lib/trim_search.ctl) now runs every analysis at 27 C
+and takes each code's value from a point that the circuit settles to. The
+chosen code and the codes on either side are each confirmed by 10 us of
+transient from a fresh operating point at that code. OUT must stay within
+0.01 mV over the last 5 us, or the deck ends with an error that names the
+code. A swept point more than 0.1 mV from the transient's end is replaced
+by that value, with a line in the log, and the choice is made again until
+the chosen code and its neighbours are settled values. The output rises
+with the code, so neighbours on either side of 1.5 V, or a chosen end
+code, leave no other code nearer, and the search checks that they do.
+op_dev_mv of the trim bench is the largest distance of any DC point that
+the search read from its code's settled value, so a replaced point stays a
+miss of op_confirmed_trim with its cause in the log. The trim bench takes
+its figures from the search and runs no analysis of its own. op_check.ctl
+gives a move of 1e9 mV or more when its reference or its transient cannot
+be read. The known-answer cases in tests/test_ctl.py hold a sweep whose
+every point lies 2, 17 or -30 mV off, and one that never settles.
 
 3. Crossings outside CI
 =======================

@@ -340,12 +340,13 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        trim_crossings
    * - 36
      - Three ff_wcs samples chose codes from points 57 to 60 % low, and seven
-       of 300 typical samples fell back: ngspice's transient fallback ran
+       of 300 typical samples fell back: Newton met a singular matrix at an
+       rppd chain node of the core, and ngspice's transient fallback ran
        10 us, which ends in the soft start.
      - Blocking
-     - The fallback runs 100 us in steps of at most 20 ns, and reaches the
-       value that a transient from an enable settles to (design notes 2.28,
-       item 2).
+     - rshunt = 1e12 in the sign-off options keeps the matrix regular, so
+       Newton converges. The fallback runs 200 us for a case that still
+       meets it (design notes 2.28, item 2).
      - make trim300 and make trim_crossings
    * - 37
      - Swept points continued from a false start lay up to 23 mV from the
@@ -364,12 +365,10 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        or more (design notes 2.28, item 5).
      - Known-answer cases of op_check.ctl in tests/test_ctl.py
    * - 39
-     - In some ff_wcs samples the swept point and a fresh operating point
+     - In three ff_wcs samples the swept point and a fresh operating point
        lay 0.113 to 0.114 mV from the settled value, against the 0.1 mV of
        op_confirmed_trim.
-     - Caveat
-     - None: Newton at reltol 1e-4 stops that close, the settled value
-       stands in, and the chosen code is the same. Three attempts are
-       recorded in design notes 2.28, and the samples are in
-       signoff/pending.
+     - Blocking
+     - rshunt = 1e12, as for finding 36. A tighter reltol mended the fresh
+       points alone and was slower (design notes 2.28, item 4).
      - make trim_crossings

@@ -166,7 +166,8 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with tools/pigra_rules.py |
 | `make signoff` | runs `signoff run` on signoff/pigra.toml and signoff/pigra_core.toml, as CI does |
 | `make crossings` | runs every bench at the corner crossings outside CI |
-| `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram |
+| `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram, the error after trim and the DC points' largest move |
+| `make trim_crossings` | the same with 30 samples at each passive crossing (ss_bcs and ff_wcs), where the trim's range can run out |
 | `make gates` | runs the macro with its logic's gates in transistors at the three corners outside CI |
 | `make flops` | runs two kit flip-flops on a 2 ns and a 0.1 ns clock, the smallest case of ngspice's stop at a slow clock edge |
 | `make plots` | draws the datasheet's figures and the layout plot (installs matplotlib 3.11.2 if it is missing) |
