@@ -861,7 +861,8 @@ failing run folder, run by hand.
    ends on a point of its own. Found while writing its known-answer case.
 
 The attempts on items 2 to 4 are listed below, on ff_wcs sample 7 (item 4)
-and samples 3, 16 and 23 (item 2), each by hand on a copy of its run folder.
+and samples 3, 16 and 23 (item 2), each by hand on a copy of its run folder
+(commits bc204c7 to 871fcc4).
 
 .. list-table::
    :header-rows: 1
@@ -887,15 +888,26 @@ and samples 3, 16 and 23 (item 2), each by hand on a copy of its run folder.
    * - rshunt = 1e12 (1 pS from every node to ground)
      - No singular matrix and no fallback. Samples 3, 7, 16 and 23 choose
        codes 7, 7, 5 and 7 with op_dev_mv of 2.1e-5, 8.8e-6, 4.1e-6 and
-       6.8e-6 mV, and the first two the same output after trim as their
-       settled values gave.
+       6.8e-6 mV. The nominal tt output after trim moves up 0.10 mV.
+     - 15 s
+   * - rshunt = 1e13 (0.1 pS)
+     - As with 1e12: the same codes, op_dev_mv of 4.4e-5, 1.0e-6, 4.2e-6 and
+       4.9e-6 mV. The nominal tt output moves up 0.01 mV.
      - 15 s
 
-rshunt mends items 2 to 4 at their cause. Its 1 pS draws 3.3 pA at most
-from a node, against 0.45 uA in the smallest branch of the circuit. It is
-in the sign-off options of signoff/pigra.toml, so every bench takes it.
-The fallback stays at 200 us in 100 ns steps for a case that still meets
-it, and such a run either reaches the settled state or fails.
+rshunt = 1e13 mends items 2 to 4 at their cause and is in the sign-off
+options of signoff/pigra.toml, so every bench takes it. Its 0.1 pS draws
+0.33 pA at most from a node, against 0.45 uA in the smallest branch of the
+circuit. The fallback stays at 200 us in 100 ns steps for a case that
+still meets it, and such a run either reaches the settled state or fails.
+
+The simulated output is not defined much better than 0.1 mV. Without
+rshunt, two transients at code 7 of ff_wcs sample 3, one from an enable
+and one from the swept point, settled 0.114 mV apart. Sample 7's output
+after trim read +0.1380 % from a transient without rshunt, +0.1380 % with
+rshunt of 1e12 and +0.1312 % with 1e13, 0.10 mV apart. No node was found
+that holds the difference. That is the size of op_confirmed_trim's limit,
+and far below the trim's 4.5 mV step and the 7.5 mV of the accuracy row.
 
 The search (benches/lib/trim_search.ctl) now runs every analysis at 27 C
 and takes each code's value from a point that the circuit settles to. The

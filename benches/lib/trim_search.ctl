@@ -7,8 +7,8 @@
 * selected with the row's own supply and load, in the variable trim_best.
 *
 * A swept point is only a candidate. After ngspice's transient fallback the
-* sweep goes on from that point, and Newton then stops up to 2.4 mV from the
-* state that the circuit settles to. So the chosen code and the codes on
+* sweep goes on from that point, and Newton can then stop millivolts from
+* the state that the circuit settles to. So the chosen code and the codes on
 * either side are each confirmed by 10 us of transient from a fresh
 * operating point at that code. OUT must stay within 0.01 mV over the last
 * 5 us, or the deck ends with an error that names the code, and the

@@ -181,12 +181,14 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 
 The trim code is chosen on each part at 27 C, 3.3 V and 1 mA, as the code whose output lies nearest 1.5 V.
 The step is about 4.5 mV at the output and the code covers about ±16 mV around the untrimmed output, which
-is centred on the mean of the mismatch samples, midway between codes 3 and 4. The trim bench prints the
-mean step it measured (trim_step_mv). In `make trim300` on commit 24d2087 (extracted core, typical
-corner), 293 of the 300 samples chose codes 1 to 7 with a mean of 3.65 and a sigma of 1.24 codes, and lay
-within -0.156 to +0.154 % of 1.5 V after trim. The other seven fell back to ngspice's transient operating
-point, which stopped in the middle of the soft start; four of them chose a code that left the output 43 %
-low. They are on the pending list (doc/design_notes.rst, 2.14).
+is centred on the mean of the mismatch samples, midway between codes 3 and 4. The benches choose the code
+from points that the circuit settles to: the chosen code and its neighbours are each confirmed by 10 us
+of transient, and the trim bench prints the step between those neighbours (trim_step_mv). In
+`make trim300` on commit bde271a (extracted core, typical corner), the 300 samples chose codes 1 to 7
+with a mean of 3.64 and a sigma of 1.24 codes, and lay within -0.156 to +0.155 % of 1.5 V after trim,
+with every DC point within 2e-5 mV of its settled value and no run on ngspice's transient fallback. At
+the process corners the range runs out; `make trim_crossings` and the datasheet (section 6) give how far.
+How the operating points were made to hold is in doc/design_notes.rst, 2.28.
 
 ### 5.2 Loop and load steps
 
