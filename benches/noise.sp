@@ -18,9 +18,13 @@ op
 source benches/lib/vce.ctl
 source benches/lib/op_check.ctl
 noise v(out) vsup dec 20 10 100k
-setplot noise1
+
+* the spectrum is the plot before the integrated one; their numbers
+* follow the analyses before them
+set noise_total = "$curplot"
+setplot previous
 wrdata noise.dat onoise_spectrum
-setplot noise2
+setplot $noise_total
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 echo "vce_max_v = $vce_run"

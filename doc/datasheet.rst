@@ -251,8 +251,35 @@ The trim code is chosen on each part at 27 C, VDDA of 3.3 V and 1 mA:
 The step is about 4.5 mV at the output and grows with absolute temperature,
 because a segment adds to the PTAT voltage across R2. The untrimmed output is
 centred on the mean of the mismatch samples, midway between codes 3 and 4, so
-the code covers about 16 mV each way. In 293 of 300 typical mismatch samples
-the chosen codes ran from 1 to 7 (the trim300 run, section 9).
+the code covers about 16 mV each way. The 3-bit range is sized for mismatch
+at the typical process. In 300 typical samples the codes ran from 1 to 7,
+with a mean of 3.64 and a sigma of 1.24 codes, and the output after trim
+lay within -0.156 to +0.155 % (make trim300 on commit bde271a, extracted
+core).
+
+At the process corners the range runs out, as the table below shows for 30
+mismatch samples at each of the two crossings of process and passives
+(make trim_crossings on commit bde271a, extracted core, trimmed at 27 C and
+3.3 V). Against the typical corner, the untrimmed output moves about
++17 mV at the first and -13 mV at the second, close to the ends of the
+range, so the samples beyond it keep the end code and their error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - Samples at the end code
+     - Output after trim
+     - Outside ±0.5 %
+   * - ss MOS, bcs resistors and capacitors, wcs HBT
+     - 23 at code 0
+     - -0.130 to +0.721 %
+     - 2 of 30
+   * - ff MOS, wcs resistors and capacitors, bcs HBT
+     - 12 at code 7
+     - -0.760 to +0.134 %
+     - 2 of 30
 
 7. Real-number model
 ====================
@@ -343,8 +370,8 @@ sequence with the gates in Icarus.
 PSRR at 100 kHz misses the 35 dB stretch row, because the loop crosses over
 near 85 to 100 kHz and has no gain left there.
 
-In a 300-sample trim run (make trim300), seven samples fell back to
-ngspice's transient operating point, which stops in the middle of the soft
-start, and four of them read 43 % low. The cause in ngspice's Newton
-iteration was not found. The 30 samples of the sign-off run do not include
-them.
+The simulated output is defined to about 0.1 mV. Settled points of the same
+sample and code reached by different paths, and by different simulator
+settings, lie up to 0.11 mV apart. Every sign-off run adds 0.1 pS from each
+node to ground (rshunt), without which Newton fails at some mismatch
+samples.

@@ -337,8 +337,16 @@ sample failed in the same way with the kick's old VB sense, and neither a
 guess at NB, S or SSN nor itl1 = 1000 let Newton converge. The 293 others
 chose codes 1 to 7 (8, 43, 89, 84, 45, 21 and 3 samples), with a mean of
 3.65 and a sigma of 1.24 codes, and lay within -0.156 to +0.154 % after
-trim. The seven misses stand in signoff/pending as trim300_fallback. The
+trim. The seven misses stood in signoff/pending as trim300_fallback. The
 30 samples of the sign-off run do not include them.
+
+``make trim300`` was run on commit bde271a, with the search and the
+rshunt option of 2.28. Every sample converged by Newton, with no fallback
+and no swept point replaced, and every DC point lay within 9.6e-6 mV of its
+settled value. The codes ran from 1 to 7 (9, 43, 91, 88, 45, 21 and 3
+samples), with a mean of 3.64 and a sigma of 1.24 codes, and the output
+after trim lay within -0.156 to +0.155 %. The seven former misses chose
+codes 4, 3, 1, 4, 4, 4 and 4 and lay within -0.065 to +0.138 %.
 
 2.15 Supply rejection at 1 kHz
 ------------------------------
@@ -916,16 +924,54 @@ transient from a fresh operating point at that code. OUT must stay within
 0.01 mV over the last 5 us, or the deck ends with an error that names the
 code. A swept point more than 0.1 mV from the transient's end is replaced
 by that value, with a line in the log, and the choice is made again until
-the chosen code and its neighbours are settled values. The output rises
-with the code, so neighbours on either side of 1.5 V, or a chosen end
-code, leave no other code nearer, and the search checks that they do.
+the chosen code and its neighbours are settled values. Where the output
+rises with the code, neighbours on either side of 1.5 V, or a chosen end
+code, leave no other code nearer. Where they lie on one side, every code
+is confirmed.
 op_dev_mv of the trim bench is the largest distance of any DC point that
 the search read from its code's settled value, so a replaced point stays a
 miss of op_confirmed_trim with its cause in the log. The trim bench takes
 its figures from the search and runs no analysis of its own. op_check.ctl
 gives a move of 1e9 mV or more when its reference or its transient cannot
 be read. The known-answer cases in tests/test_ctl.py hold a sweep whose
-every point lies 2, 17 or -30 mV off, and one that never settles.
+every point lies 2, 17 or -30 mV off, one that never settles, and one that
+peaks below 1.5 V.
+
+The CI run of commit c8c2716 failed on two things that the new search
+brought out. The noise bench named its plots noise1 and noise2, and the
+search's transients moved those numbers, so its spectrum was not written.
+It now takes the spectrum as the plot before the integrated one. The
+planted fault trim_segment_length, whose middle segment is one LSB long,
+makes codes 5 and 6 give the same output, so at fast the first search
+stopped with an error on neighbours that lay on one side of 1.5 V, and the
+model bench gave no value instead of missing its row. The search now
+confirms every code in that case, and by hand on the fault's run folder it
+chose code 6 and the fit went on.
+
+2.29 Trim range at the process corners
+--------------------------------------
+
+The specification sizes the 3-bit trim for three sigma of mismatch, and
+its accuracy row holds the typical process alone. ``make trim_crossings``
+on commit bde271a ran 30 samples at each passive crossing. With ss MOS,
+bcs passives and wcs HBT, 23 samples chose code 0 and the output after
+trim reached +0.721 % (2 of 30 beyond ±0.5 %). With ff MOS, wcs passives
+and bcs HBT, 12 chose code 7 and the output reached -0.760 % (2 of 30).
+Every DC point lay within 4.4e-5 mV of its settled value, with no fallback.
+From the nominal runs the untrimmed output moves about +17 mV and -13 mV
+against the typical corner, while the range reaches 16 mV each way from
+the typical centre.
+
+Covering both crossings with three sigma of mismatch needs about ±34 mV.
+A fourth bit with a 19.2 um segment doubles the range at the same 4.5 mV
+step. It costs a fourth shunt switch and driver, a TRIM3 pin, a register
+bit and a wider trim_d in pigra_ctrl, and a shorter fixed R2 to keep the
+centre. The segments then add up to about 12 % of R2 against 6 % now, so
+the tempco at the end codes must be checked again. A coarser step of about 9.7 mV with
+three bits covers the same range, but leaves up to ±0.32 % after trim
+against ±0.16 % now. Either needs the specification to change: the
+product description fixes a 3-bit trim with a 4.5 mV step, and an
+accuracy row at every corner would be needed to hold the wider range.
 
 3. Crossings outside CI
 =======================

@@ -344,7 +344,7 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        rppd chain node of the core, and ngspice's transient fallback ran
        10 us, which ends in the soft start.
      - Blocking
-     - rshunt = 1e12 in the sign-off options keeps the matrix regular, so
+     - rshunt = 1e13 in the sign-off options keeps the matrix regular, so
        Newton converges. The fallback runs 200 us for a case that still
        meets it (design notes 2.28, item 2).
      - make trim300 and make trim_crossings
@@ -369,6 +369,22 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
        lay 0.113 to 0.114 mV from the settled value, against the 0.1 mV of
        op_confirmed_trim.
      - Blocking
-     - rshunt = 1e12, as for finding 36. A tighter reltol mended the fresh
+     - rshunt = 1e13, as for finding 36. A tighter reltol mended the fresh
        points alone and was slower (design notes 2.28, item 4).
      - make trim_crossings
+   * - 40
+     - The noise bench read its plots by name (noise1, noise2), which the
+       search's transients renumbered: no spectrum was written and the noise
+       rows gave no value (CI run of c8c2716).
+     - Blocking
+     - The spectrum is taken as the plot before the integrated one (design
+       notes 2.28).
+     - Noise bench in the sign-off run
+   * - 41
+     - With a trim segment of the wrong length the output no longer rises
+       with the code, and the search stopped on neighbours on one side of
+       1.5 V, so the planted fault gave an error instead of a missed row.
+     - Blocking
+     - Every code is confirmed in that case (design notes 2.28).
+     - Fault trim_segment_length in the sign-off run; known-answer case of
+       the search in tests/test_ctl.py

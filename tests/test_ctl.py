@@ -82,6 +82,25 @@ def test_trim_search_replaces_false_points(tmp_path, false_mv):
     assert "stands in for it" in result.stdout
 
 
+def test_trim_search_not_rising(tmp_path):
+    """The output peaks 0.3 mV below 1.5 V at code 4: the neighbours lie on
+    one side, so every code is confirmed, and code 4 is still chosen."""
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "trim_known.sp").read_text()
+    text = text.replace(".param offset = 1.4830", ".param offset = 1.4997")
+    text = text.replace(".param slope = 0.0045", ".param slope = 0")
+    text = text.replace(".param curve = 0", ".param curve = 0.002")
+    case = tmp_path / "trim_known.sp"
+    case.write_text(text)
+    result = ngspice(case, deck)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert value(result.stdout, "picked") == 4
+    assert "so every code is confirmed" in result.stdout
+    # mean step from code 0 to code 7: 0.002 V * (16 - 9) / 7
+    assert value(result.stdout, "step") == pytest.approx(2.0, abs=1e-3)
+
+
 def test_trim_search_no_settled_state(tmp_path):
     deck = tmp_path / "deck"
     deck.mkdir()

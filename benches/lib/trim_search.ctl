@@ -15,8 +15,9 @@
 * transient's end is the code's settled value. A swept point more than
 * 0.1 mV from it is replaced by it, said so in a line of the log, and the
 * choice is made again until the chosen code and its neighbours are all
-* settled values. The output rises with the code, so neighbours on either
-* side of 1.5 V, or a chosen end code, show that no other code lies nearer.
+* settled values. Where the output rises with the code, neighbours on
+* either side of 1.5 V, or a chosen end code, show that no other code lies
+* nearer. Where they lie on one side, every code is confirmed.
 *
 * trim_vout_uv holds the chosen code's output in uV from 1.5 V, trim_step_mv
 * the mean step over the confirmed codes around it, trim_move_mv the largest
@@ -45,6 +46,7 @@ end
 let trim_sure = vector(8) * 0
 let trim_move = 0
 let trim_swept = 0
+let trim_wide = 0
 let trim_open = 1
 while trim_open > 0
   let trim_dev = abs(trim_val - 1.5)
@@ -66,6 +68,10 @@ while trim_open > 0
   end
   let trim_high = trim_pick + 1
   if trim_high > 7
+    let trim_high = 7
+  end
+  if trim_wide > 0.5
+    let trim_low = 0
     let trim_high = 7
   end
 
@@ -121,13 +127,19 @@ while trim_open > 0
     end
     let trim_confirm = trim_confirm + 1
   end
-end
 
-if trim_low < trim_pick
-  if trim_high > trim_pick
-    if (trim_val[trim_low] - 1.5) * (trim_val[trim_high] - 1.5) > 0
-      echo "Error: trim_search: codes $&trim_low and $&trim_high lie on one side of 1.5 V around code $&trim_pick"
-      quit 1
+  * ---- Neighbours on one side: every code confirmed ----
+  if trim_open < 0.5
+    if trim_wide < 0.5
+      if trim_low < trim_pick
+        if trim_high > trim_pick
+          if (trim_val[trim_low] - 1.5) * (trim_val[trim_high] - 1.5) > 0
+            echo "trim_search: codes $&trim_low and $&trim_high lie on one side of 1.5 V around code $&trim_pick, so every code is confirmed"
+            let trim_wide = 1
+            let trim_open = 1
+          end
+        end
+      end
     end
   end
 end

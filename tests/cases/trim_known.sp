@@ -9,20 +9,21 @@ Trim search known answer
 * from its own operating point (VFALSE is 1 V in DC and 0 V from the
 * transient's first point), as a sweep continued from a false start does.
 * drift_mv makes the output ramp through the whole transient, so no code
-* has a settled state.
+* has a settled state. curve bends the output down on both sides of code 4.
 .param trim_code = 0
 .param vsearch = 0
 .param offset = 1.4830
 .param slope = 0.0045
 .param false_mv = 0
 .param drift_mv = 0
+.param curve = 0
 .temp 85
 
 VCODE code 0 dc {trim_code}
 VFALSE fs 0 dc 1 pwl(0 0 10u 0)
 VRAMP ramp 0 dc 0 pwl(0 0 10u 1)
 BOUT out 0 V = {offset} + {slope} * v(code) + 0.001 * (temper - 27) + 0.01 * (1 - {vsearch})
-+ + ({false_mv} * v(fs) + {drift_mv} * v(ramp)) / 1000
++ + ({false_mv} * v(fs) + {drift_mv} * v(ramp)) / 1000 - {curve} * (v(code) - 4) ^ 2
 ROUT out 0 1k
 
 .subckt fake_core C1 C2

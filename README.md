@@ -188,7 +188,9 @@ of transient, and the trim bench prints the step between those neighbours (trim_
 with a mean of 3.64 and a sigma of 1.24 codes, and lay within -0.156 to +0.155 % of 1.5 V after trim,
 with every DC point within 2e-5 mV of its settled value and no run on ngspice's transient fallback. At
 the process corners the range runs out; `make trim_crossings` and the datasheet (section 6) give how far.
-How the operating points were made to hold is in doc/design_notes.rst, 2.28.
+Every sign-off run adds 0.1 pS from each node to ground (ngspice's rshunt), without which Newton met a
+singular matrix in the core's divider at some mismatch samples; how the operating points were made to
+hold is in doc/design_notes.rst, 2.28.
 
 ### 5.2 Loop and load steps
 
