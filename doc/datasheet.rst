@@ -197,7 +197,7 @@ samples at the typical corner.
 
 The table below holds every row of the sign-off configuration with its
 limit, its typical figure (the median of the typical corner's values) and
-its worst figure over the corners, from the CI run of commit 53b00e7. The last column names the
+its worst figure over the corners, from the CI run of commit 72fdbfd. The last column names the
 netlist that each figure comes from. Rows after the loop's gain margin are the
 project's own.
 
@@ -298,7 +298,7 @@ transistor simulations of the macro with the extracted core, runs the model
 in Icarus, and compares it with a separate transistor sweep from -20 to 85 C
 in 5 C steps at codes 0, 7 and the searched code, at 1 mA and the corner's
 supply. tau is set so that the model reaches 1% in the same time as the
-transistors after enable. The parameters from the CI run of commit 53b00e7 are given below.
+transistors after enable. The parameters from the CI run of commit 72fdbfd are given below.
 
 .. include:: datasheet_model.rst
 
@@ -306,7 +306,9 @@ transistors after enable. The parameters from the CI run of commit 53b00e7 are g
 =================
 
 Figures 1 to 7 are drawn by tools/plot_datasheet.py from the CI run of commit cd9876d, with the core
-extracted; the CI run of commit 53b00e7 gave the same figures in every row. Figure 8 is drawn by tools/plot_layout.py from the core's layout.
+extracted, and were not drawn again. The CI run of commit 72fdbfd moved the trimmed output by up to
+0.01 mV and gave other start-up figures (section 9). Figure 8 is drawn by tools/plot_layout.py from the
+core's layout.
 
 .. figure:: fig_tempco.png
 
@@ -365,10 +367,17 @@ commit 53b00e7, on the macro's schematics with the core extracted), with
 every row met: EN 0.150 to 0.151 us after en_req, ready 60.000 us after EN
 with OUT settled, and a trim write whose step is 0.993 to 1.002 of the DC
 step. These runs are too long for the sign-off run, which holds the same
-sequence with the gates in Icarus.
+sequence with the gates in Icarus. They came before the rshunt option and
+the confirmed trim search, and were not run again.
 
 PSRR at 100 kHz misses the 35 dB stretch row, because the loop crosses over
 near 85 to 100 kHz and has no gain left there.
+
+While the macro is disabled, the mirror's output X has no DC path, so its
+voltage at enable is set by leakage. The start-up figures depend on it: the
+highest Vce in the run with the control logic at the slow corner is
+0.809 V with X at 1.33 V and 0.947 V with X near 0 V, both within the
+1.4 V row.
 
 The simulated output is defined to about 0.1 mV. Settled points of the same
 sample and code reached by different paths, and by different simulator

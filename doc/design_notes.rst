@@ -973,6 +973,24 @@ against ±0.16 % now. Either needs the specification to change: the
 product description fixes a 3-bit trim with a 4.5 mV step, and an
 accuracy row at every corner would be needed to hold the wider range.
 
+2.30 The mirror's output floats while disabled
+----------------------------------------------
+
+With rshunt in the sign-off options, the CI run of commit c8c2716 gave
+other start-up figures than that of 53b00e7 in the benches that start
+from the disabled state: the highest Vce in the run with the control logic
+rose from 0.809 to 0.947 V (slow), OUT's distance from final at ready from
+6.6e-5 to 0.0023 %, the start-up error 50 us after enable from -0.0066 to
+-0.0276 % (slow, -20 C), and the disabled supply currents by about 50 pA,
+which is rshunt's own current. Every row was still met. The disabled
+operating point of the iq bench (slow), taken with and without rshunt,
+differs at one node: X, between MP2 and MC1, sits at 0.019 V with rshunt
+and at 1.33 V without. With D pulled to VDDA and VCAS to VSS, neither
+device conducts, so X has no DC path and its voltage at enable is set by
+leakage. Every other node agrees within 10 uV. Not mended here: a switch
+that holds X at VDDA while disabled would give the start-up a defined
+first state, and needs the start-up, loop and PSRR benches again.
+
 3. Crossings outside CI
 =======================
 
@@ -1070,6 +1088,12 @@ The ``.ci/run`` on a clean clone of commit 53b00e7 (21 min 43 s, every step
 passed, with three runs of ``make gates`` on the same machine) gave SIGNOFF
 PASS on both configurations and the same figure in every row. The release
 was not run again on it.
+
+The ``.ci/run`` on a clean clone of commit 72fdbfd (19 min 1 s, every step
+passed, on a quiet machine) gave SIGNOFF PASS on both configurations, with
+42 of 42 spec items and 3 of 3 faults on signoff/pigra.toml. Its figures
+differ from the run of 53b00e7 as 2.28 and 2.30 describe. The release was
+not run on it.
 
 The first release run, on a clean clone of commit 27171a6, failed both
 configurations: pigra on the four gate-level rows, which gave no value

@@ -53,62 +53,64 @@ The macro has the following ports.
 ## 3. Results
 
 The first table below is the `signoff run signoff/pigra.toml` of `.ci/run` on a clean clone of commit
-53b00e7 on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
+72fdbfd on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
 simulated from its extracted layout and the other blocks from their schematics with estimated wire
 loads; the sign-off command labels such rows "on the schematic" because not every block is drawn. The
 trim rows hold 30 fixed-seed mismatch samples. The rows from the loop's gain margin on are the
 project's own. The rows marked "gates in Icarus" run pigra_ctrl's routed gates in Icarus inside
 ngspice, with transistor output buffers. The verdict was SIGNOFF PASS, with the three planted faults
-caught; the stretch row at 100 kHz is missed and gates nothing. The whole `.ci/run` took 21 min 43 s
-on 8 cores, while three runs of `make gates` shared the machine. Every figure in both tables is the
-same as in the CI run of commit cd9876d.
+caught; the stretch row at 100 kHz is missed and gates nothing. The whole `.ci/run` took 19 min 1 s
+on 8 cores. Against the CI run of commit 53b00e7, the trim search now confirmed by transients and the
+rshunt option (section 5.1) move the trimmed output by up to 0.01 mV, and the benches that start from
+the disabled macro give other start-up figures, because the mirror's output X floats while disabled
+(doc/design_notes.rst, 2.30).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | -0.14526 | % | tt sample 18 | -0.14526 | 0.14335 | met on the schematic |
-| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.2284 | ppm/C | fast | 5.4332 | 7.2284 | met on the schematic |
+| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | -0.14458 | % | tt sample 18 | -0.14458 | 0.14402 | met on the schematic |
+| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.2295 | ppm/C | fast | 5.4323 | 7.2295 | met on the schematic |
 | Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic |
-| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 64.791 | dB | fast temp=85 vdd=3.0 | 64.791 | 87.092 | met on the schematic |
+| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 64.78 | dB | fast temp=85 vdd=3.0 | 64.78 | 87.128 | met on the schematic |
 | Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met on the schematic |
-| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.0065597 | % | slow temp=-20 | -0.0065597 | -8.8944e-09 | met on the schematic |
+| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.027632 | % | slow temp=-20 | -0.027632 | 2.0199e-07 | met on the schematic |
 | Quiescent current from both supplies at no load, taken from a transient | at most 150 | 119.54 | uA | tt | 119.54 | 119.54 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2202 | V | fast temp=-20 | 1.0112 | 1.2202 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50502 | V | slow | 0.50101 | 0.50502 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2203 | V | fast temp=-20 | 1.0112 | 1.2203 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50502 | V | slow | 0.501 | 0.50502 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.63969 | V | fast | 0.58132 | 0.63969 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.63973 | V | fast temp=-20 | 0.50101 | 0.63973 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.63969 | V | fast temp=-20 | 0.50101 | 0.63969 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.5811 | V | slow temp=-20 vdd=3.0 | 0.50101 | 0.5811 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.63972 | V | fast temp=-20 | 0.501 | 0.63972 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.63969 | V | fast temp=-20 | 0.501 | 0.63969 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.5811 | V | slow temp=-20 vdd=3.0 | 0.501 | 0.5811 | met on the schematic |
 | Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 0.90724 | V | fast temp=-20 | 0.64663 | 0.90724 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.78487 | V | slow | 0.62086 | 0.78487 | met on the schematic |
-| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.732 | dB | slow temp=85 vdd=3.0 | 19.732 | 25.948 | missed on the schematic (stretch) |
+| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.86399 | V | slow | 0.61924 | 0.86399 | met on the schematic |
+| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.732 | dB | slow temp=85 vdd=3.0 | 19.732 | 25.949 | missed on the schematic (stretch) |
 | Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic (stretch) |
-| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.10333 | % | tt vdd=3.0 | 0.10267 | 0.10333 | met on the schematic |
-| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.052667 | % | tt temp=85 | -0.019333 | 0.052667 | met on the schematic |
-| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 | 0.0997 | mV | fast | 0.0704 | 0.0997 | met on the schematic |
+| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.104 | % | tt vdd=3.0 | 0.10333 | 0.104 | met on the schematic |
+| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.053333 | % | tt temp=85 | -0.018667 | 0.053333 | met on the schematic |
+| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 | 0.0997 | mV | fast | 0.0703 | 0.0997 | met on the schematic |
 | Self-checking bench of the control logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 | 78.727 | ns | tt | 78.727 | 78.727 | met |
 | Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 | 0.1347 | ns | tt | 0.1347 | 0.1347 | met |
 | Routing and DRC violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.475 | dB | fast temp=85 | 12.475 | 15.955 | met on the schematic |
+| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.475 | dB | fast temp=85 | 12.475 | 15.956 | met on the schematic |
 | Loop phase margin with no load, only the 100 pF | at least 45 | 53.014 | deg | fast temp=85 | 53.014 | 63.187 | met on the schematic |
 | Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.26871 |  | fast temp=-20 | 0.06485 | 0.26871 | met on the schematic |
 | Highest output during enable and supply start-up | at most 1.65 | 1.5008 | V | tt temp=85 | 1.4997 | 1.5008 | met on the schematic |
-| Supply current with EN low | at most 1 | 0.0031492 | uA | tt | 0.0031492 | 0.0031492 | met on the schematic |
-| Supply current with VDDA on and VDDD absent | at most 1 | 5.1852e-05 | uA | tt | 5.1852e-05 | 5.1852e-05 | met on the schematic |
-| Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6026e-08 | V | tt | 1.6026e-08 | 1.6026e-08 | met on the schematic |
-| EN after en_req, through the two-flip-flop synchroniser (gates in Icarus) | at least 0.1, at most 0.3 | 0.15212 | us | fast | 0.15212 | 0.15216 | met on the schematic |
-| ready after EN rises: 600 cycles of the 10 MHz clock (gates in Icarus) | at least 59.9, at most 60.1 | 60.001 | us | fast | 60 | 60.001 | met on the schematic |
-| OUT's distance from its final value when ready rises (gates in Icarus) | at most 1 | 6.6318e-05 | % | slow | 0 | 6.6318e-05 | met on the schematic |
+| Supply current with EN low | at most 1 | 0.0032037 | uA | tt | 0.0032037 | 0.0032037 | met on the schematic |
+| Supply current with VDDA on and VDDD absent | at most 1 | 0.0001025 | uA | tt | 0.0001025 | 0.0001025 | met on the schematic |
+| Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6023e-08 | V | tt | 1.6023e-08 | 1.6023e-08 | met on the schematic |
+| EN after en_req, through the two-flip-flop synchroniser (gates in Icarus) | at least 0.1, at most 0.3 | 0.15211 | us | fast | 0.15211 | 0.15216 | met on the schematic |
+| ready after EN rises: 600 cycles of the 10 MHz clock (gates in Icarus) | at least 59.9, at most 60.1 | 60.001 | us | tt | 60 | 60.001 | met on the schematic |
+| OUT's distance from its final value when ready rises (gates in Icarus) | at most 1 | 0.0023211 | % | slow | 0 | 0.0023211 | met on the schematic |
 | OUT's step at a trim write from code 4 to 5, over a macro held at code 5 (gates in Icarus) | at least 0.8, at most 1.2 | 0.99416 |  | tt | 0.99416 | 1.0008 | met on the schematic |
-| Highest output in the run with the control logic (gates in Icarus) | at most 1.65 | 1.5117 | V | slow | 1.4998 | 1.5117 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the run with the control logic (gates in Icarus) | at most 1.4 | 0.80859 | V | slow | 0.56348 | 0.80859 | met on the schematic |
+| Highest output in the run with the control logic (gates in Icarus) | at most 1.65 | 1.5118 | V | slow | 1.4998 | 1.5118 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage in the run with the control logic (gates in Icarus) | at most 1.4 | 0.94654 | V | slow | 0.56097 | 0.94654 | met on the schematic |
 | Self-checking bench of the control logic on its routed gates, in Icarus: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.0237e-06 | mV | tt sample 1 | 9.671e-07 | 8.0237e-06 | met on the schematic |
-| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 2.1251e-05 | mV | slow | 1.6494e-05 | 2.1251e-05 | met on the schematic |
-| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.7969e-05 | mV | tt temp=-20 | 8.5491e-06 | 1.7969e-05 | met on the schematic |
-| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 2.0127e-05 | mV | fast temp=27 | 4.0747e-07 | 2.0127e-05 | met on the schematic |
-| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.2106e-05 | mV | slow temp=-20 vdd=3.0 | 4.8825e-06 | 1.2106e-05 | met on the schematic |
+| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.1123e-06 | mV | tt sample 29 | 2.9948e-06 | 8.1123e-06 | met on the schematic |
+| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 1.3501e-05 | mV | fast | 9.283e-06 | 1.3501e-05 | met on the schematic |
+| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.7748e-05 | mV | tt temp=-20 | 5.7671e-06 | 1.7748e-05 | met on the schematic |
+| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 2.2543e-05 | mV | fast temp=27 | 3.2118e-06 | 2.2543e-05 | met on the schematic |
+| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.4054e-05 | mV | fast temp=-20 vdd=3.0 | 1.4121e-06 | 1.4054e-05 | met on the schematic |
 
 The second table is the drawn core's own configuration from the same run. Its DRC had zero errors, its
 LVS matched, the planted layout fault was caught, and its verdict was SIGNOFF PASS. The row is judged
@@ -125,7 +127,8 @@ signed off with the core drawn and the other analog blocks as schematics. The ro
 still to be drawn, each in a configuration of its own, stand on signoff/pending.
 
 `make gates` runs the same sequence with the logic's gates in transistors, extracted from the routed
-layout, outside CI (section 5.7). On commit 53b00e7 it ended at all three corners with every row met,
+layout, outside CI (section 5.7). On commit 53b00e7, before the rshunt option and the confirmed trim
+search, and not run since, it ended at all three corners with every row met,
 on the macro's schematics with the core extracted; the table below is that run. doc/design_notes.rst,
 section 5, records it with the earlier runs and their failures.
 
