@@ -64,17 +64,23 @@ def test_trim_search_known(tmp_path, offset, slope, best):
     assert value(result.stdout, "replaced") == 0
 
 
+def trim_run(tmp_path, *replacements):
+    """trim_known.sp with each (old, new) text replaced, run in its own folder."""
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "trim_known.sp").read_text()
+    for old, new in replacements:
+        text = text.replace(old, new)
+    case = tmp_path / "trim_known.sp"
+    case.write_text(text)
+    return ngspice(case, deck)
+
+
 @pytest.mark.parametrize("false_mv", [2, 17, -30])
 def test_trim_search_replaces_false_points(tmp_path, false_mv):
     """Every DC point lies false_mv from the settled state: the search must
     take the settled values and still pick code 4."""
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    text = (CASES / "trim_known.sp").read_text()
-    text = text.replace(".param false_mv = 0", f".param false_mv = {false_mv}")
-    case = tmp_path / "trim_known.sp"
-    case.write_text(text)
-    result = ngspice(case, deck)
+    result = trim_run(tmp_path, (".param false_mv = 0", f".param false_mv = {false_mv}"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert value(result.stdout, "picked") == 4
     assert value(result.stdout, "replaced") == pytest.approx(abs(false_mv), abs=1e-3)
@@ -85,15 +91,9 @@ def test_trim_search_replaces_false_points(tmp_path, false_mv):
 def test_trim_search_not_rising(tmp_path):
     """The output peaks 0.3 mV below 1.5 V at code 4: the neighbours lie on
     one side, so every code is confirmed, and code 4 is still chosen."""
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    text = (CASES / "trim_known.sp").read_text()
-    text = text.replace(".param offset = 1.4830", ".param offset = 1.4997")
-    text = text.replace(".param slope = 0.0045", ".param slope = 0")
-    text = text.replace(".param curve = 0", ".param curve = 0.002")
-    case = tmp_path / "trim_known.sp"
-    case.write_text(text)
-    result = ngspice(case, deck)
+    result = trim_run(tmp_path, (".param offset = 1.4830", ".param offset = 1.4997"),
+                      (".param slope = 0.0045", ".param slope = 0"),
+                      (".param curve = 0", ".param curve = 0.002"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert value(result.stdout, "picked") == 4
     assert "so every code is confirmed" in result.stdout
@@ -102,25 +102,14 @@ def test_trim_search_not_rising(tmp_path):
 
 
 def test_trim_search_no_settled_state(tmp_path):
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    text = (CASES / "trim_known.sp").read_text().replace(".param drift_mv = 0", ".param drift_mv = 1")
-    case = tmp_path / "trim_known.sp"
-    case.write_text(text)
-    result = ngspice(case, deck)
+    result = trim_run(tmp_path, (".param drift_mv = 0", ".param drift_mv = 1"))
     assert result.returncode != 0
     assert "picked = " not in result.stdout
     assert "Error: trim_search: code" in result.stdout
 
 
 def test_trim_search_missing_output(tmp_path):
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    text = (CASES / "trim_known.sp").read_text().replace("BOUT out 0", "BOUT other 0")
-    text = text.replace("ROUT out 0", "ROUT other 0")
-    case = tmp_path / "trim_known.sp"
-    case.write_text(text)
-    result = ngspice(case, deck)
+    result = trim_run(tmp_path, ("BOUT out 0", "BOUT other 0"), ("ROUT out 0", "ROUT other 0"))
     assert result.returncode != 0
     assert "picked = " not in result.stdout
     assert "Error: trim_search" in result.stdout
