@@ -161,7 +161,7 @@ define trim_summary
 	  grep -q '^trim_code' $$log || { echo "no code: $$log: $$(grep -m 1 Error $$log)"; status=1; }; \
 	done; \
 	grep -h '^op_dev_mv' $(1)/spec/trim/*/run.log | awk '$$3 > 0.1 { bad = 1 } END { exit bad }' \
-	  || { echo "a DC point moved more than 0.1 mV"; status=1; }; \
+	  || { echo "a DC point lies more than 0.1 mV from its settled value"; status=1; }; \
 	exit $$status
 endef
 

@@ -374,10 +374,10 @@ PSRR at 100 kHz misses the 35 dB stretch row, because the loop crosses over
 near 85 to 100 kHz and has no gain left there.
 
 While the macro is disabled, the mirror's output X has no DC path, so its
-voltage at enable is set by leakage. The start-up figures depend on it: the
-highest Vce in the run with the control logic at the slow corner is
-0.809 V with X at 1.33 V and 0.947 V with X near 0 V, both within the
-1.4 V row.
+voltage at enable is set by leakage. In ngspice it sits at 1.33 V, or near
+0 V with the rshunt option, and with that option the highest Vce in the
+run with the control logic at the slow corner rose from 0.809 to 0.947 V,
+within the 1.4 V row.
 
 The simulated output is defined to about 0.1 mV. Settled points of the same
 sample and code reached by different paths, and by different simulator

@@ -931,9 +931,10 @@ is confirmed.
 op_dev_mv of the trim bench is the largest distance of any DC point that
 the search read from its code's settled value, so a replaced point stays a
 miss of op_confirmed_trim with its cause in the log. The trim bench takes
-its figures from the search and runs no analysis of its own. op_check.ctl
-gives a move of 1e9 mV or more when its reference or its transient cannot
-be read. The known-answer cases in tests/test_ctl.py hold a sweep whose
+its figures from the search and runs no analysis of its own. The search and
+op_check.ctl share one 10 us transient script (benches/lib/settle.ctl),
+and a reference or transient that cannot be read gives a move of 1e9 mV
+or more. The known-answer cases in tests/test_ctl.py hold a sweep whose
 every point lies 2, 17 or -30 mV off, one that never settles, and one that
 peaks below 1.5 V.
 
@@ -982,14 +983,17 @@ from the disabled state: the highest Vce in the run with the control logic
 rose from 0.809 to 0.947 V (slow), OUT's distance from final at ready from
 6.6e-5 to 0.0023 %, the start-up error 50 us after enable from -0.0066 to
 -0.0276 % (slow, -20 C), and the disabled supply currents by about 50 pA,
-which is rshunt's own current. Every row was still met. The disabled
-operating point of the iq bench (slow), taken with and without rshunt,
-differs at one node: X, between MP2 and MC1, sits at 0.019 V with rshunt
+the size of rshunt's own current over a few hundred nodes (not separated
+by a run). Every row was still met. The disabled operating point of the iq
+bench (slow), taken with and without rshunt, differs at one named node: X, between MP2 and MC1, sits at 0.019 V with rshunt
 and at 1.33 V without. With D pulled to VDDA and VCAS to VSS, neither
 device conducts, so X has no DC path and its voltage at enable is set by
-leakage. Every other node agrees within 10 uV. Not mended here: a switch
-that holds X at VDDA while disabled would give the start-up a defined
-first state, and needs the start-up, loop and PSRR benches again.
+leakage. Every other named node agrees within 10 uV (the extracted
+core's numbered nets and the devices' inner nodes were not compared).
+That the start-up figures move because of X was not shown by a run with X
+held. Not mended here: a switch that holds X at VDDA while disabled would
+give the start-up a defined first state, and needs the start-up, loop and
+PSRR benches again.
 
 3. Crossings outside CI
 =======================

@@ -391,8 +391,8 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
    * - 42
      - While disabled, the mirror's output X has no DC path (MP2 and MC1 both
        off), so its voltage at enable is set by leakage: 1.33 V in ngspice
-       without rshunt, 0.019 V with it. The start-up figures move with it
-       (highest Vce 0.809 or 0.947 V at slow), within their rows.
+       without rshunt, 0.019 V with it. The start-up figures moved with
+       rshunt (highest Vce 0.809 to 0.947 V at slow), within their rows.
      - Caveat
      - None yet: a switch holding X at VDDA while disabled is the mend, and
        needs the start-up, loop and PSRR benches again (design notes 2.30).

@@ -39,31 +39,6 @@ def value(output, name):
 # Trim search
 # ==============================================================================
 
-@pytest.mark.parametrize("offset, slope, best", [
-    (1.4830, 0.0045, 4),
-    (1.5170, -0.0045, 4),
-    (1.4700, 0.0045, 7),
-    (1.5040, 0.0045, 0),
-    (1.4920, 0.0045, 2),
-])
-def test_trim_search_known(tmp_path, offset, slope, best):
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    text = (CASES / "trim_known.sp").read_text()
-    text = text.replace(".param offset = 1.4830", f".param offset = {offset}")
-    text = text.replace(".param slope = 0.0045", f".param slope = {slope}")
-    case = tmp_path / "trim_known.sp"
-    case.write_text(text)
-    result = ngspice(case, deck)
-    assert value(result.stdout, "picked") == best
-    expected = offset + slope * best + 0.001 * (85 - 27) + 0.01
-    assert value(result.stdout, "vout_after") == pytest.approx(expected, abs=1e-6)
-    assert value(result.stdout, "vce_after") == pytest.approx(0.6, abs=1e-6)
-    assert value(result.stdout, "step") == pytest.approx(slope * 1000, abs=1e-3)
-    assert value(result.stdout, "moved") == pytest.approx(0, abs=1e-6)
-    assert value(result.stdout, "replaced") == 0
-
-
 def trim_run(tmp_path, *replacements):
     """trim_known.sp with each (old, new) text replaced, run in its own folder."""
     deck = tmp_path / "deck"
@@ -74,6 +49,25 @@ def trim_run(tmp_path, *replacements):
     case = tmp_path / "trim_known.sp"
     case.write_text(text)
     return ngspice(case, deck)
+
+
+@pytest.mark.parametrize("offset, slope, best", [
+    (1.4830, 0.0045, 4),
+    (1.5170, -0.0045, 4),
+    (1.4700, 0.0045, 7),
+    (1.5040, 0.0045, 0),
+    (1.4920, 0.0045, 2),
+])
+def test_trim_search_known(tmp_path, offset, slope, best):
+    result = trim_run(tmp_path, (".param offset = 1.4830", f".param offset = {offset}"),
+                      (".param slope = 0.0045", f".param slope = {slope}"))
+    assert value(result.stdout, "picked") == best
+    expected = offset + slope * best + 0.001 * (85 - 27) + 0.01
+    assert value(result.stdout, "vout_after") == pytest.approx(expected, abs=1e-6)
+    assert value(result.stdout, "vce_after") == pytest.approx(0.6, abs=1e-6)
+    assert value(result.stdout, "step") == pytest.approx(slope * 1000, abs=1e-3)
+    assert value(result.stdout, "moved") == pytest.approx(0, abs=1e-6)
+    assert value(result.stdout, "replaced") == 0
 
 
 @pytest.mark.parametrize("false_mv", [2, 17, -30])

@@ -85,33 +85,16 @@ while trim_open > 0
       alterparam trim_code = $trim_c
       reset
       set temp = 27
-      tran 50n 10u
-      * a transient that failed or stopped short leaves the 1e9 fills
-      let trim_flat = 1e9
-      let trim_end = 1e9
-      let trim_lo = -1e9
-      let trim_hi = 1e9
-      let trim_last = time[length(time) - 1]
-      if trim_last > 9.99e-6
-        let trim_tail = v(out) * (time ge 5e-6) + v(out)[length(v(out)) - 1] * (time lt 5e-6)
-        let trim_lo = vecmin(trim_tail)
-        let trim_hi = vecmax(trim_tail)
-        let trim_flat = abs(v(out)[length(v(out)) - 1] - v(out)[0]) * 1000
-        let trim_end = (v(out)[length(v(out)) - 1] - 1.5) * 1e6
-      end
-      let trim_late = (trim_hi - trim_lo) * 1000
-      set trim_late_mv = "$&trim_late"
-      set trim_flat_mv = "$&trim_flat"
-      set trim_end_uv = "$&trim_end"
+      source benches/lib/settle.ctl
       setplot $trim_plot
-      if $trim_late_mv > 0.01
-        echo "Error: trim_search: code $trim_c did not settle: OUT moved $trim_late_mv mV over the last 5 us of 10 us of transient"
+      if $settle_tail_mv > 0.01
+        echo "Error: trim_search: code $trim_c did not settle: OUT moved $settle_tail_mv mV over the last 5 us of 10 us of transient"
         quit 1
       end
-      if $trim_flat_mv > trim_move
-        let trim_move = $trim_flat_mv
+      if $settle_move_mv > trim_move
+        let trim_move = $settle_move_mv
       end
-      let trim_settled = 1.5 + $trim_end_uv / 1e6
+      let trim_settled = 1.5 + $settle_end_uv / 1e6
       let trim_kept = abs(trim_settled - trim_val[trim_confirm]) * 1000
       if trim_kept > trim_move
         let trim_move = trim_kept

@@ -62,8 +62,8 @@ ngspice, with transistor output buffers. The verdict was SIGNOFF PASS, with the 
 caught; the stretch row at 100 kHz is missed and gates nothing. The whole `.ci/run` took 19 min 1 s
 on 8 cores. Against the CI run of commit 53b00e7, the trim search now confirmed by transients and the
 rshunt option (section 5.1) move the trimmed output by up to 0.01 mV, and the benches that start from
-the disabled macro give other start-up figures, because the mirror's output X floats while disabled
-(doc/design_notes.rst, 2.30).
+the disabled macro give other start-up figures. The disabled operating point moved at one named node,
+the mirror's output X, which floats while disabled (doc/design_notes.rst, 2.30).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
