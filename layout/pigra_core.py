@@ -3,14 +3,10 @@
 # pigra_core.py : layout of the Brokaw pair, trim and divider
 # ----------------------------------------------------------------------------
 import os
-import sys
-
-PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-KLAYOUT_PYTHON = os.path.join(PDK, "libs.tech", "klayout", "python")
-sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+
+from shapes import PDK, Canvas
 
 OUTPUT = "build/layout/pigra_core.gds"
 
@@ -84,72 +80,11 @@ TIE_ROWS     = [ARRAY_BOTTOM - 2.5, ROW_A_Y - 5.5]
 PORTS        = ["C1", "VB", "C2", "VSS", "T2", "T1", "T0", "OUT"]
 
 # ============================================================================
-# Layers and primitives
+# Canvas
 # ============================================================================
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = {"Cont": (0.16, 0.18), "Via1": (0.19, 0.22), "Via2": (0.19, 0.22),
-        "Via3": (0.19, 0.22), "Via4": (0.19, 0.22), "TopVia1": (0.42, 0.42)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("pigra_core")
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    return box
-
-
-def cuts(layer, x1, y1, x2, y2, margin=0.06):
-    """Fill a box with as many cuts as fit, each at least margin inside."""
-    size, space = CUTS[layer]
-    x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
-    y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
-    nx = max(1, int((x2 - x1 + space) // (size + space)))
-    ny = max(1, int((y2 - y1 + space) // (size + space)))
-    x0 = (x1 + x2 - nx * size - (nx - 1) * space) / 2
-    y0 = (y1 + y2 - ny * size - (ny - 1) * space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x = grid(x0 + i * (size + space))
-            y = grid(y0 + j * (size + space))
-            rect(layer, x, y, x + size, y + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Metal low to metal high over one box, with the vias between."""
-    first, last = METALS.index(low), METALS.index(high)
-    for level in range(first, last + 1):
-        rect(METALS[level], x1, y1, x2, y2)
-        if level < last:
-            cuts(f"Via{level + 1}", x1, y1, x2, y2)
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y))))
-
-
-def device(name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-
-
-def port(name, layer, x1, y1, x2, y2):
-    number = LAYERS[layer][0]
-    box = db.DBox(grid(x1), grid(y1), grid(x2), grid(y2))
-    top.shapes(layout.layer(number, 2)).insert(box)
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, box.center().x, box.center().y))
+canvas = Canvas("pigra_core")
+layout, top = canvas.layout, canvas.top
+rect, cuts, stack, place, device, port = canvas.rect, canvas.cuts, canvas.stack, canvas.place, canvas.device, canvas.port
 
 
 # ============================================================================
@@ -513,17 +448,7 @@ def capacitor(vb_y):
 # ============================================================================
 # Ties
 # ============================================================================
-def tie(x1, y1, x2, y2):
-    rect("Activ", x1, y1, x2, y2)
-    rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    rect("Metal1", x1, y1, x2, y2)
-    horizontal = (x2 - x1) > (y2 - y1)
-    length = (x2 - x1) if horizontal else (y2 - y1)
-    for k in range(int((length - 0.5) // 1.0)):
-        offset = 0.5 + k * 1.0
-        cx = x1 + offset if horizontal else (x1 + x2) / 2
-        cy = (y1 + y2) / 2 if horizontal else y1 + offset
-        rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+tie = canvas.tie
 
 
 def ties():
@@ -568,10 +493,7 @@ def main():
     ties()
     ports(gates)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = top.dbbox()
-    print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um")
+    canvas.write(OUTPUT)
 
 
 if __name__ == "__main__":
