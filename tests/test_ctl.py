@@ -174,3 +174,42 @@ def test_loop_probe_known(tmp_path):
                     if abs(analytic(f)) < 1)
     phase = -math.degrees(math.atan(2 * math.pi * crossing / w1) + math.atan(2 * math.pi * crossing / w2))
     assert margins["pm_deg"] == pytest.approx(180 + phase, abs=1.0)
+
+
+# ==============================================================================
+# Load-step dip, release peak and edge
+# ==============================================================================
+
+def loadstep_run(tmp_path, *replacements):
+    deck = tmp_path / "deck"
+    deck.mkdir()
+    text = (CASES / "loadstep_known.sp").read_text()
+    for old, new in replacements:
+        text = text.replace(old, new)
+    case = tmp_path / "loadstep_known.sp"
+    case.write_text(text)
+    return ngspice(case, deck).stdout
+
+
+def test_loadstep_known(tmp_path):
+    output = loadstep_run(tmp_path)
+    assert value(output, "dip_mv") == pytest.approx(-400, abs=0.01)
+    assert value(output, "peak_v") == pytest.approx(2.1, abs=1e-6)
+    assert value(output, "short_dip_mv") >= 1e9
+    assert value(output, "short_peak_v") >= 1e9
+    assert re.search(r"^edge_ok_first = 2u$", output, re.MULTILINE), output
+    assert re.search(r"^edge_ok_second = none$", output, re.MULTILINE), output
+
+
+def test_loadstep_dip_deeper_than_release(tmp_path):
+    """A dip of 0.9 V and a peak of 1.55 V: neither reading takes the other's window."""
+    output = loadstep_run(tmp_path, ("20.5u 1.1", "20.5u 0.6"), (".param p500n = 2.1", ".param p500n = 1.55"))
+    assert value(output, "dip_mv") == pytest.approx(-900, abs=0.01)
+    assert value(output, "peak_v") == pytest.approx(1.55, abs=1e-6)
+
+
+def test_loadstep_missing_output(tmp_path):
+    output = loadstep_run(tmp_path, ("VOUT out 0", "VOUT other 0"), ("ROUT out 0", "ROUT other 0"))
+    assert value(output, "dip_mv") >= 1e9
+    assert value(output, "peak_v") >= 1e9
+    assert re.search(r"^edge_ok_first = none$", output, re.MULTILINE), output
