@@ -9,6 +9,8 @@ CONFIG    := signoff/pigra.toml
 BENCHES   := trim tempco regulation noise psrr loop startup iq
 CORE_GDS  := build/layout/pigra_core.gds
 CORE_PEX  := build/layout/pigra_core_pex.spice
+BLOCKS    := pigra_amp pigra_pass pigra_bias pigra_start pigra_ls
+BLOCK_GDS := $(BLOCKS:%=build/layout/%.gds)
 CTRL_ROUTED := build/flow/results/ihp-sg13g2/pigra_ctrl/base
 CTRL_GDS  := $(CTRL_ROUTED)/6_final.gds
 CTRL_V    := $(CTRL_ROUTED)/6_final.v
@@ -16,7 +18,7 @@ CTRL_SPICE := build/logic/pigra_ctrl.spice
 CTRL_VVP  := build/logic/pigra_ctrl_pins.vvp
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 trim_crossings gates flops plots datasheet ctrl flow ci clean
+.PHONY: all netlists check-netlists layout rules test typical signoff crossings trim300 trim_crossings gates loadstep flops plots datasheet ctrl flow ci clean
 
 all: netlists layout
 
@@ -61,19 +63,22 @@ check-netlists:
 	$(PYTHON) cells/gen_core.py build/pigra_core.spice
 	cmp build/pigra_core.spice cells/pigra_core.spice
 
-# ---- Drawn core, its extraction and the own rule measurements ----
-# Magic's netlist is taken with core_netlist empty, then made the simulated one.
-layout: $(CORE_PEX)
+# ---- Drawn blocks, the core's extraction and the own rule measurements ----
+# Magic's netlist of the core is taken with core_netlist empty, then made the
+# simulated one. signoff extracts the other blocks itself.
+layout: $(CORE_PEX) $(BLOCK_GDS)
 
-$(CORE_GDS): layout/pigra_core.py
-	$(PYTHON_EXE) layout/pigra_core.py
+build/layout/%.gds: layout/%.py layout/shapes.py
+	$(PYTHON_EXE) $<
 
 $(CORE_PEX): $(CORE_GDS) cells/pigra_core.spice layout/pigra_core_pex.py
 	$(SIGNOFF) extract -D core_netlist= signoff/pigra_core.toml pigra_core
 	$(PYTHON) layout/pigra_core_pex.py build/extracted/pigra_core.spice $@
 
-rules: $(CORE_GDS)
-	$(PYTHON) tools/pigra_rules.py $(CORE_GDS) --cell pigra_core
+rules: $(CORE_GDS) $(BLOCK_GDS)
+	@status=0; for block in pigra_core $(BLOCKS); do \
+	  $(PYTHON) tools/pigra_rules.py build/layout/$$block.gds --cell $$block || status=1; \
+	done; exit $$status
 
 # ---- Own tests ----
 test: check-netlists
@@ -112,11 +117,13 @@ signoff: netlists layout
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ---- Crossings outside CI ----
-# Fast and hot at 3.0 V, slow and hot, and the passives against the
-# transistors: ss with bcs passives at 85 C, ff with wcs passives at -20 C.
-# The last two corners are added in build/crossings.toml. Each bench prints
-# its rows; a missed row does not stop the others.
-CROSSINGS := fast:vdd=3.0 slow:temp=85 ss_bcs:temp=85 ff_wcs:temp=-20
+# Fast and hot at 3.0 V, slow and hot, the passives against the transistors
+# (ss with bcs passives at 85 C, ff with wcs passives at -20 C) and the MOS
+# skews sf and fs at 3.0 V and both temperature ends. The last four corners
+# are added in build/crossings.toml. Each bench prints its rows; a missed row
+# does not stop the others, and the run's summary lists them.
+CROSSINGS := fast:vdd=3.0 slow:temp=85 ss_bcs:temp=85 ff_wcs:temp=-20 \
+             sf:vdd=3.0 sf:temp=85 fs:vdd=3.0 fs:temp=-20
 
 build/crossings.toml: $(CONFIG)
 	mkdir -p build
@@ -124,14 +131,24 @@ build/crossings.toml: $(CONFIG)
 	  '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 3.0' 'temp = 85' \
 	  'res = "bcs"' 'cap = "bcs"' 'hbt = "wcs"' 'params = {vddd = 1.08}' \
 	  '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' 'vdd = 3.6' 'temp = -20' \
-	  'res = "wcs"' 'cap = "wcs"' 'hbt = "bcs"' 'params = {vddd = 1.32}' > $@
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "bcs"' 'params = {vddd = 1.32}' \
+	  '[[corner]]' 'name = "sf"' 'process = "sf"' 'vdd = 3.0' 'temp = -20' 'params = {vddd = 1.08}' \
+	  '[[corner]]' 'name = "fs"' 'process = "fs"' 'vdd = 3.0' 'temp = 85' 'params = {vddd = 1.08}' > $@
 
 crossings: netlists layout build/crossings.toml
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@for run in $(CROSSINGS); do \
-	  corner=$${run%%:*}; at=$${run#*:}; \
+	  corner=$${run%%:*}; at=$${run#*:}; out=build/crossings/$$corner-$${at%%=*}; \
 	  $(SIGNOFF) sim build/crossings.toml $(BENCHES) --corner $$corner --at $$at --samples 0 \
-	    --out build/crossings/$$corner; \
-	done
+	    --out $$out > $$out.log 2>&1; \
+	done; true
+	@status=0; for run in $(CROSSINGS); do \
+	  corner=$${run%%:*}; at=$${run#*:}; table=build/crossings/$$corner-$${at%%=*}/spec/table.md; \
+	  echo "==== $$corner at $$at"; \
+	  test -f $$table || { echo "no table"; status=1; continue; }; \
+	  sed 1,2d $$table | grep -E "missed|not measured" || echo "every row met"; \
+	done; \
+	if grep -l "Transient op started" build/crossings/*/spec/*/*/run.log; then status=1; fi; exit $$status
 
 # ---- The trim bench over many mismatch samples, outside CI ----
 # trim300: 300 samples at the typical corner. trim_crossings: 30 samples at
@@ -203,6 +220,27 @@ gates: netlists layout
 	  if grep -l "Transient op started" build/gates/$$corner/spec/logic/*/run.log; then status=1; fi; \
 	done; exit $$status
 
+# ---- Load steps for the datasheet, outside CI ----
+# 0.1 to 5 mA and back at 47, 100 and 220 pF, each with edges from 5 us down
+# to 100 ns, at the three corners side by side. A case with no reading, or a
+# transient that stopped short (1e9), fails the target.
+LOADSTEP_CORNERS := tt slow fast
+
+loadstep: netlists layout
+	@rm -rf build/loadstep && mkdir -p build/loadstep
+	@for corner in $(LOADSTEP_CORNERS); do \
+	  ( $(SIGNOFF) sim signoff/loadstep/pigra_loadstep.toml loadstep --corner $$corner \
+	      --out build/loadstep/$$corner > build/loadstep/$$corner.log 2>&1 ) & \
+	done; wait
+	@status=0; for corner in $(LOADSTEP_CORNERS); do \
+	  echo "==== $$corner"; \
+	  grep -h '^loadstep' build/loadstep/$$corner/spec/loadstep/*/run.log > build/loadstep/$$corner.txt; \
+	  cat build/loadstep/$$corner.txt; \
+	  test "$$(grep -c '^loadstep ' build/loadstep/$$corner.txt)" = 18 || { echo "$$corner: not every case ran"; status=1; }; \
+	  if grep -qi 'e+09' build/loadstep/$$corner.txt; then echo "$$corner: a transient stopped short"; status=1; fi; \
+	  if grep -l "Transient op started" build/loadstep/$$corner/spec/loadstep/*/run.log; then status=1; fi; \
+	done; exit $$status
+
 # ---- ngspice's stop at a slow clock edge, outside CI ----
 # Two kit flip-flops on one clock through 1 kOhm, at 2 ns and at 0.1 ns edges
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
@@ -226,10 +264,10 @@ clean:
 # RUN names the run in the generated tables, for example RUN="the CI run of 1234567"
 RUN ?= the sign-off run in build/signoff/pigra
 
-plots: $(CORE_GDS)
+plots: $(CORE_GDS) $(BLOCK_GDS)
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q "matplotlib==3.11.2"
 	$(PYTHON) tools/plot_datasheet.py build/signoff/pigra/spec doc
-	$(PYTHON_EXE) tools/plot_layout.py $(CORE_GDS) doc/fig_layout.png
+	$(PYTHON_EXE) tools/plot_layout.py doc/fig_layout.png $(CORE_GDS) $(BLOCK_GDS)
 
 datasheet: plots
 	$(PYTHON) tools/datasheet_table.py build/signoff/pigra/spec "$(RUN)" doc

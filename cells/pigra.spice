@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* pigra.spice : PIGRA macro top level with estimated wire loads
+* pigra.spice : PIGRA macro top level with its routing estimated
 * ----------------------------------------------------------------------------
 
 * ---- Macro with its two loop break points brought out ----
@@ -14,9 +14,11 @@ XBIAS VDDA VSS D VB NB VCAS ENH ENB C1 C2 FD pigra_bias
 XSTART VDDA VSS D VB NB ENH ENB VCAS FD GP pigra_start
 XPASS VDDA VSS GP OUT ENH ENB pigra_pass
 
-* ---- Estimated wire loads ----
-* The drawn core's nets (C1, C2, VB, FB, T0 to T2) take their capacitance
-* from its extraction.
+* ---- Routing between the blocks ----
+* Every block is drawn and its own wiring is extracted, but the routing
+* between the blocks is not drawn yet. These loads stand for it; they were
+* estimated for whole nets and are kept, which errs on the side of more
+* capacitance. The core's nets (C1, C2, VB, FB, T0 to T2) have none.
 CWD D VSS 30f
 CWGA GA VSS 20f
 CWGP GP VSS 30f

@@ -8,8 +8,9 @@
 
 * enable complement
 * small: loads one hv gate
-XM1  en_n EN VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XM2  en_n EN VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+* junctions of the lv devices from their drawn 0.34 um diffusions
+XM1  en_n EN VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM2  en_n EN VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
 * latch pull-downs
 * wide: 1.08 V gate drive must beat the long-L pull-ups fivefold
@@ -31,14 +32,16 @@ XM7  latch   latch_n VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.1
 * the latch cannot hold on. It is the only static current while enabled, and
 * its gate on VDDD makes it stronger once the logic supply is gone.
 * 160 um total L: at most 0.1 uA against XM3
-XM8  bleed1  VDDD VDDA   VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM9  bleed2  VDDD bleed1 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM10 bleed3  VDDD bleed2 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM11 bleed4  VDDD bleed3 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM12 bleed5  VDDD bleed4 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM13 bleed6  VDDD bleed5 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM14 bleed7  VDDD bleed6 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM15 latch_n VDDD bleed7 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* drawn as two abutted stacks split at bleed4: each shared diffusion counts
+* half to either device (57f, 0.68u)
+XM8  bleed1  VDDD VDDA   VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=57f as=0.102p pd=0.68u ps=1.28u
+XM9  bleed2  VDDD bleed1 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=57f as=57f pd=0.68u ps=0.68u
+XM10 bleed3  VDDD bleed2 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=57f as=57f pd=0.68u ps=0.68u
+XM11 bleed4  VDDD bleed3 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=57f pd=1.28u ps=0.68u
+XM12 bleed5  VDDD bleed4 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=57f as=0.102p pd=0.68u ps=1.28u
+XM13 bleed6  VDDD bleed5 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=57f as=57f pd=0.68u ps=0.68u
+XM14 bleed7  VDDD bleed6 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=57f as=57f pd=0.68u ps=0.68u
+XM15 latch_n VDDD bleed7 VDDA sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=57f pd=1.28u ps=0.68u
 
 * ---- Output drivers ----
 
@@ -54,11 +57,11 @@ XM21 ENB ENH            VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.6
 
 * ---- Trim switch drivers ----
 * sized for a 50 fF shunt switch gate
-XM22 T0 TRIM0 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XM23 T0 TRIM0 VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
-XM24 T1 TRIM1 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XM25 T1 TRIM1 VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
-XM26 T2 TRIM2 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XM27 T2 TRIM2 VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XM22 T0 TRIM0 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM23 T0 TRIM0 VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XM24 T1 TRIM1 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM25 T1 TRIM1 VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XM26 T2 TRIM2 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM27 T2 TRIM2 VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
 .ends pigra_ls

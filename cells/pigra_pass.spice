@@ -6,7 +6,9 @@
 
 * ---- Pass device ----
 * 5 mA at 1.5 V dropout with Vsg about 1.6 V, slow and hot, so G keeps 1.2 V above MN3's limit
-XMPASS OUT G VDDA VDDA sg13_hv_pmos w=200u l=0.45u ng=20 ad=34p as=37.4p pd=226.8u ps=249.5u
+* Junctions as drawn: drains on 10 inner stripes of 0.38 um, sources on 9 inner stripes and
+* the two 0.34 um ends, with whole perimeters as in the kit's own formula
+XMPASS OUT G VDDA VDDA sg13_hv_pmos w=200u l=0.45u ng=20 ad=38p as=41p pd=207.6u ps=228.2u
 
 * ---- Miller compensation across the pass device ----
 * Cm2 sits here, after the gate break of the loop bench, so its local loop

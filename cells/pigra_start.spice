@@ -22,8 +22,9 @@ XMSK D S VSS VSS sg13_hv_nmos w=1u l=40u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68
 * carries more than the pull-up, which means VCAS has reached VB plus one
 * Vsg and the cascodes have headroom.
 * same size as MFS: LAG sees a 1:1 copy of the follower's 2.2 uA
-XMFD FD  FD  VSS  VSS  sg13_hv_nmos w=2u   l=2u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMFS LAG FD  VSS  VSS  sg13_hv_nmos w=2u   l=2u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* drawn side by side on one shared source strip, half of it to each
+XMFD FD  FD  VSS  VSS  sg13_hv_nmos w=2u   l=2u    ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
+XMFS LAG FD  VSS  VSS  sg13_hv_nmos w=2u   l=2u    ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
 * 0.45 uA threshold. Its gate is on VSS, not ENB, because an ENB edge on
 * this long gate kicked LAG and stalled the transient at disable.
 XMLP LAG VSS VDDA VDDA sg13_hv_pmos w=0.5u l=100u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -16,7 +16,8 @@ import sg13g2_pycell_lib  # noqa: F401,E402 (registers SG13_dev)
 # ============================================================================
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -93,6 +94,14 @@ class Canvas:
             cx = x1 + offset if horizontal else (x1 + x2) / 2
             cy = (y1 + y2) / 2 if horizontal else y1 + offset
             self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+    def ntap(self, x1, y1, x2, y2):
+        """N+ well tie strip; no pSD, and no NBulay, which NBL.a would refuse."""
+        self.rect("Activ", x1, y1, x2, y2)
+        self.rect("Metal1", x1, y1, x2, y2)
+        for k in range(int((x2 - x1 - 0.5) // 1.0)):
+            cx = x1 + 0.5 + k * 1.0
+            self.rect("Cont", cx - 0.08, (y1 + y2) / 2 - 0.08, cx + 0.08, (y1 + y2) / 2 + 0.08)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
