@@ -5,11 +5,12 @@
 .subckt pigra_amp VDDA VSS C1 C2 D G OUT VCAS NB
 
 * ---- Cascodes ----
-* W/L 4 at 10 uA. With body effect their Vgs exceeds the VCAS follower's Vsg,
-* so C1 and C2 rest 0.05 to 0.22 V below VB.
-* Drawn as two separate 2u units each, in the order MC1 MC2 MC2 MC1
-XMC2 D VCAS C2 VSS sg13_hv_nmos w=4u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-XMC1 X VCAS C1 VSS sg13_hv_nmos w=4u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+* W/L 8 at 10 uA. With body effect their Vgs exceeds the VCAS follower's Vsg,
+* so C1 and C2 rest below VB. At W/L 4, sf and 85 C left Q2 0.22 V of Vce,
+* where its soft saturation turned the supply's pull on C2 into an offset.
+* Drawn as two separate 4u units each, in the order MC1 MC2 MC2 MC1
+XMC2 D VCAS C2 VSS sg13_hv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
+XMC1 X VCAS C1 VSS sg13_hv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 
 * ---- Mirror, diode on the Q2 side ----
 * W/L 5 keeps Vsg near 1.1 V, slow and cold. 80 um2 a side: larger gates put

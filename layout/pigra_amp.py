@@ -26,17 +26,17 @@ MIRROR_NETS  = ["VDDA", "VDDA", "D", "VDDA", "X", "VDDA", "X", "VDDA", "D", "VDD
 MIRROR_TAP   = (32.0, 33.0)            # ntap row over the mirror
 X_TRACK      = (28.0, 28.5)            # Metal2 over the mirror, Metal3 to CX
 
-# Cascode row: nmosHV units of 2u/1u, A = MC1, B = MC2
-CASCODE_W    = 2.0
+# Cascode row: nmosHV units of 4u/1u, A = MC1, B = MC2
+CASCODE_W    = 4.0
 CASCODE_L    = 1.0
 CASCODE_PITCH = 3.0
-CASCODE_Y    = 20.0
+CASCODE_Y    = 18.0
 # (left stripe, right stripe) per unit, mirrored about the middle
 CASCODE_NETS = [("VSS", "VSS"), ("C1", "X"), ("C2", "D"), ("D", "C2"), ("X", "C1"), ("VSS", "VSS")]
-C1_TRACK     = (19.2, 19.7)            # Metal2 under the cascodes
-SHIELD       = (18.5, 18.9)            # Metal2 on VSS between C1 and C2
-C2_TRACK     = (17.7, 18.2)
-CASCODE_TIE  = (16.0, 17.0)
+C1_TRACK     = (17.2, 17.7)            # Metal2 under the cascodes
+SHIELD       = (16.5, 16.9)            # Metal2 on VSS between C1 and C2
+C2_TRACK     = (15.7, 16.2)
+CASCODE_TIE  = (14.0, 15.0)
 X_CASCODE    = (21.2, 21.7)            # Metal3 over the cascode drains
 D_BRIDGE     = (20.5, 20.9)            # Metal1 between the two MC2 drains
 
