@@ -103,12 +103,17 @@ typical: netlists layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have ended.
+# printed once all have ended. The macro's takes every core and each block's
+# two: a loop-bench run holds about 1 GB, and seven configurations on every
+# core ran the machine out of memory beside make crossings.
+BLOCK_JOBS := 2
+
 signoff: netlists layout
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  name=$$(basename $$config .toml); jobs=; \
+	  test "$$config" = "$(CONFIG)" || jobs="-j $(BLOCK_JOBS)"; \
+	  ( $(SIGNOFF) run $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
@@ -120,8 +125,10 @@ signoff: netlists layout
 # Fast and hot at 3.0 V, slow and hot, the passives against the transistors
 # (ss with bcs passives at 85 C, ff with wcs passives at -20 C) and the MOS
 # skews sf and fs at 3.0 V and both temperature ends. The last four corners
-# are added in build/crossings.toml. Each bench prints its rows; a missed row
-# does not stop the others, and the run's summary lists them.
+# are added in build/crossings.toml. The crossings run side by side on three
+# cores each, which keeps the loop bench's runs within the machine's memory.
+# Each bench prints its rows; a missed row does not stop the others, and the
+# summary lists them.
 CROSSINGS := fast:vdd=3.0 slow:temp=85 ss_bcs:temp=85 ff_wcs:temp=-20 \
              sf:vdd=3.0 sf:temp=85 fs:vdd=3.0 fs:temp=-20
 
@@ -139,9 +146,9 @@ crossings: netlists layout build/crossings.toml
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for run in $(CROSSINGS); do \
 	  corner=$${run%%:*}; at=$${run#*:}; out=build/crossings/$$corner-$${at%%=*}; \
-	  $(SIGNOFF) sim build/crossings.toml $(BENCHES) --corner $$corner --at $$at --samples 0 \
-	    --out $$out > $$out.log 2>&1; \
-	done; true
+	  $(SIGNOFF) sim build/crossings.toml $(BENCHES) --corner $$corner --at $$at --samples 0 -j 3 \
+	    --out $$out > $$out.log 2>&1 & \
+	done; wait
 	@status=0; for run in $(CROSSINGS); do \
 	  corner=$${run%%:*}; at=$${run#*:}; table=build/crossings/$$corner-$${at%%=*}/spec/table.md; \
 	  echo "==== $$corner at $$at"; \

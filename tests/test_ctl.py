@@ -39,16 +39,20 @@ def value(output, name):
 # Trim search
 # ==============================================================================
 
-def trim_run(tmp_path, *replacements):
-    """trim_known.sp with each (old, new) text replaced, run in its own folder."""
+def case_run(tmp_path, name, *replacements):
+    """A case deck with each (old, new) text replaced, run in its own folder."""
     deck = tmp_path / "deck"
     deck.mkdir()
-    text = (CASES / "trim_known.sp").read_text()
+    text = (CASES / name).read_text()
     for old, new in replacements:
         text = text.replace(old, new)
-    case = tmp_path / "trim_known.sp"
+    case = tmp_path / name
     case.write_text(text)
     return ngspice(case, deck)
+
+
+def trim_run(tmp_path, *replacements):
+    return case_run(tmp_path, "trim_known.sp", *replacements)
 
 
 @pytest.mark.parametrize("offset, slope, best", [
@@ -181,14 +185,7 @@ def test_loop_probe_known(tmp_path):
 # ==============================================================================
 
 def loadstep_run(tmp_path, *replacements):
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    text = (CASES / "loadstep_known.sp").read_text()
-    for old, new in replacements:
-        text = text.replace(old, new)
-    case = tmp_path / "loadstep_known.sp"
-    case.write_text(text)
-    return ngspice(case, deck).stdout
+    return case_run(tmp_path, "loadstep_known.sp", *replacements).stdout
 
 
 def test_loadstep_known(tmp_path):
