@@ -28,10 +28,10 @@ output to 1.5 V on each part. A start-up circuit, a soft start and an enable
 with a level shifter from VDDD surround the core. The control logic
 pigra_ctrl holds the trim code and sequences the enable on VDDD.
 
-The bandgap core with its trim network and divider (pigra_core) is drawn from
-the kit's cells, passes the kit's DRC and LVS, and is simulated from its
-extracted netlist in every figure of this datasheet. The other analog blocks
-are simulated as schematics with estimated wire loads.
+Every analog block is drawn from the kit's cells, passes the kit's DRC and
+LVS, and is simulated from its extracted netlist in every figure of this
+datasheet. The routing between the blocks is not drawn yet, and its
+capacitance is estimated.
 
 2. Ports
 ========
@@ -197,16 +197,95 @@ samples at the typical corner.
 
 The table below holds every row of the sign-off configuration with its
 limit, its typical figure (the median of the typical corner's values) and
-its worst figure over the corners, from the CI run of commit 72fdbfd. The last column names the
+its worst figure over the corners, from the make signoff run of commit 59820d3. The last column names the
 netlist that each figure comes from. Rows after the loop's gain margin are the
 project's own.
 
 .. include:: datasheet_rows.rst
 
-The sign-off command labels the circuit rows "on the schematic" because
-not every analog block is drawn. The drawn core's own configuration holds its
-DRC, its LVS and the loop's phase margin on the extracted core, with the other
-blocks as plain SPICE: 63.3 degrees at worst (fast, 85 C) in the same run.
+4.3 Drawn blocks
+----------------
+
+Each analog block has a configuration of its own, which holds its DRC, its
+LVS and one row with that block extracted and the others as plain SPICE. The
+table below is from the same run. Wiring is the capacitance that the
+extraction adds inside the block.
+
+.. include:: datasheet_blocks.rst
+
+4.4 Load steps
+--------------
+
+The table below gives the output on a load step from 0.1 to 5 mA and back,
+both edges linear, at the three corners (make loadstep on commit 59820d3,
+every block extracted). The dip and the release peak are given for 100 ns
+edges, and the last column gives the fastest edge of 5 us, 2 us, 1 us, 500
+ns, 200 ns and 100 ns that keeps OUT within 1.65 V on the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 22 26
+
+   * - Corner
+     - Load capacitance
+     - Dip, 100 ns edges
+     - Release peak, 100 ns edges
+     - Fastest edge within 1.65 V
+   * - tt
+     - 47 pF
+     - -235 mV
+     - 2.03 V
+     - 1 us (1.598 V)
+   * - tt
+     - 100 pF
+     - -243 mV
+     - 2.00 V
+     - 1 us (1.595 V)
+   * - tt
+     - 220 pF
+     - -250 mV
+     - 1.95 V
+     - 500 ns (1.648 V)
+   * - slow
+     - 47 pF
+     - -236 mV
+     - 2.05 V
+     - 1 us (1.605 V)
+   * - slow
+     - 100 pF
+     - -239 mV
+     - 2.02 V
+     - 1 us (1.602 V)
+   * - slow
+     - 220 pF
+     - -238 mV
+     - 1.98 V
+     - 1 us (1.596 V)
+   * - fast
+     - 47 pF
+     - -253 mV
+     - 2.01 V
+     - 1 us (1.591 V)
+   * - fast
+     - 100 pF
+     - -261 mV
+     - 1.97 V
+     - 500 ns (1.647 V)
+   * - fast
+     - 220 pF
+     - -271 mV
+     - 1.93 V
+     - 500 ns (1.637 V)
+
+Within a 100 ns edge the loop cannot act, because it answers in about a
+microsecond. G is a high-impedance node tied to OUT through Cm2, so it
+follows OUT, and MPASS's Vsg changes by the 0.75 V that the two loads need
+only as OUT moves with it. That gate swing through Cm2, not the charge on
+the load capacitance, sets the dip and the release peak, so a larger load
+capacitance lowers the peak only a little and deepens the dip slightly as
+it slows the loop. A load that changes over 1 us or more keeps OUT within
+1.65 V at every corner and capacitance. The loop's margins are signed off at 100 pF alone,
+so the runs at 47 and 220 pF give the step and not the margin.
 
 5. Enable and control
 =====================
@@ -294,21 +373,19 @@ model/pigra_model.sv gives the output for the chip's simulations:
 with a first-order rise of time constant tau after EN rises and 0 V while EN
 is low. Its parameters are read from a file for each corner, named by the
 plusarg ``+pigra_params``. The model bench writes the file at each corner from
-transistor simulations of the macro with the extracted core, runs the model
+transistor simulations of the macro with every block extracted, runs the model
 in Icarus, and compares it with a separate transistor sweep from -20 to 85 C
 in 5 C steps at codes 0, 7 and the searched code, at 1 mA and the corner's
 supply. tau is set so that the model reaches 1% in the same time as the
-transistors after enable. The parameters from the CI run of commit 72fdbfd are given below.
+transistors after enable. The parameters from the make signoff run of commit 59820d3 are given below.
 
 .. include:: datasheet_model.rst
 
 8. Typical curves
 =================
 
-Figures 1 to 7 are drawn by tools/plot_datasheet.py from the CI run of commit cd9876d, with the core
-extracted, and were not drawn again. The CI run of commit 72fdbfd moved the trimmed output by up to
-0.01 mV and gave other start-up figures (section 9). Figure 8 is drawn by tools/plot_layout.py from the
-core's layout.
+Figures 1 to 7 are drawn by tools/plot_datasheet.py from the make signoff run of commit 59820d3,
+with every block extracted. Figure 8 is drawn by tools/plot_layout.py from the six blocks' layouts.
 
 .. figure:: fig_tempco.png
 
@@ -340,7 +417,8 @@ core's layout.
 
 .. figure:: fig_layout.png
 
-   Figure 8. Drawn pigra_core
+   Figure 8. Drawn blocks, from left to right pigra_core, pigra_amp,
+   pigra_pass, pigra_bias, pigra_start and pigra_ls, bottoms aligned
 
 9. Caveats
 ==========
@@ -356,8 +434,11 @@ ngspice's devices are silent in a transient, so the noise of the running
 logic and of load steps is not included.
 
 On a load release from 5 to 0.1 mA with 100 ns edges the output rises to
-2.14 V at the slow corner and 85 C, above the 1.65 V that start-up is held
-to. With 5 us edges it reaches 1.57 V. No row holds this yet.
+1.93 to 2.05 V at the three corners (section 4.4), and in the loop bench,
+whose kit switch releases the load faster, to 2.04 to 2.15 V over the
+corners at -20 and 85 C (2.15 V at the slow corner and 85 C, in the same
+run as section 4.2). That is above the 1.65 V that start-up is held to, and no row holds
+it yet. Edges of 1 us keep OUT within 1.65 V.
 
 With pigra_ctrl's gates in transistors, ngspice stops with "timestep too
 small" at a clock edge during the start-up unless the time step is capped at

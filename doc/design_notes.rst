@@ -995,6 +995,128 @@ held. Not mended here: a switch that holds X at VDDA while disabled would
 give the start-up a defined first state, and needs the start-up, loop and
 PSRR benches again.
 
+2.31 Drawn blocks
+-----------------
+
+The five other analog blocks are drawn by layout/pigra_amp.py,
+pigra_pass.py, pigra_bias.py, pigra_start.py and pigra_ls.py. Each has a
+configuration of kind analog that lists it alone, with the extracted core
+and the other four schematics as plain SPICE, and each passed its DRC, its
+LVS and its row in the make signoff runs of commits cd3d880 and 59820d3
+(README, section 3). The schematics changed only in the junction areas and finger counts of
+the drawn devices, and in the plates of Cbal. The failures met while they
+were drawn are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - MIM.g at Cm1, Cbal and CX
+     - A MIM may not exceed 5625 um2, and Cm1 and Cbal need 126 um square.
+       Each is four 63 um units on one Metal5 plate, drawn alike with
+       mirrored tabs, and CX is two 90 x 58.94 um units. LVS compares the
+       total area, so the schematic keeps one device each.
+   * - V4.b1 at the MIM top-plate pads
+     - Four by four Via4 arrays need the wider spacing of large arrays
+       (94 places). Via4 is a column 1 um wide.
+   * - M1.d in pigra_ls
+     - The inner strips of the abutted bleeder stack kept the PCell's
+       0.16 x 0.3 um of Metal1 (6 places); each is grown to 0.16 x 0.6 um.
+   * - LVS of pigra_bias, six hv PMOS against four
+     - The source and drain wires of MPB and MPF started at the total width
+       of 20 um instead of the 10 um finger, so the strips were left open.
+       They start at w/ng.
+   * - V3.c1 in pigra_bias
+     - The Metal3 lines ended in the middle of the Via3 arrays under the
+       capacitor bars (3 places); they run to the top of each bar.
+
+In the schematic Cbal had C1 on its top plate, while Cm1 has C2 on its
+bottom plate, so the bottom plate's substrate capacitance would have loaded
+C2 alone. Cbal is now VSS on the top plate and C1 on the bottom plate, and
+the extraction gives 176.5 fF on C1 against 177.1 fF on C2, with 2.4 fF
+between them (176.8 and 177.5 fF with the wider cascodes of 2.33). PSRR at
+1 kHz on the extracted amplifier (signoff/pigra_amp.toml, with the other
+blocks' schematics as they then were) read 67.2 dB at worst, fast and
+85 C, against 67.2 dB on its schematic in the same configuration.
+
+The pass block's configuration extracts resistance as well as capacitance,
+because 5 mA flows through its wiring, and so does pigra_pass in
+signoff/pigra.toml. From that netlist, 5 mA spread over the 20 fingers drops
+about 1.9 mV from the drains to the OUT pin and as much on VDDA, mostly in
+contacts and vias. The drop lies inside the loop, which senses OUT in the
+core. The output moved by at most 0.0007 % between 0.1 and 5 mA, and the
+row's figure at tt was the same to four digits with capacitance alone. The loop bench at
+tt on the drawn pass block gave 64.7 degrees against 64.9 on its schematic.
+
+The first scripts of pigra_bias, pigra_start and pigra_ls repeated their
+row, track and spine code, about 100 lines each. It is now layout/rows.py,
+and each script holds its table of rows. The GDS was compared shape by
+shape before and after and is the same.
+
+2.32 Kit cells of the benches and the planted fault
+---------------------------------------------------
+
+With every block drawn, ``signoff sim`` still named sg13g2_inv_1, the EN and
+TRIM drivers of the benches, as a schematic, so every row would have been
+judged on a schematic. signoff accepts the kit's layout for a kit cell, and
+sg13g2_inv_1 and sg13g2_buf_1 are now cells of signoff/pigra.toml with the
+kit's GDS. Tried first with the stdcell SPICE still in the configuration's
+include, the run log said "redefinition of .subckt sg13g2_inv_1, ignored":
+the include comes first in the deck and ngspice keeps the first definition,
+so the extracted cell would have been dropped. The stdcell SPICE is no
+longer included in signoff/pigra.toml. The block configurations keep it,
+since their drivers are plain SPICE there.
+
+The planted fault cascode_gate_vdda patched the cascode gates of
+cells/pigra_amp.spice. Once pigra_amp has its layout, the macro simulates
+the extraction and the patched schematic would have changed no figure. The
+fault now wires the amplifier's VCAS pin to VDDA in cells/pigra.spice, the
+top level, which is still a schematic. On a copy, the iq bench at tt then
+read vce_iq 2.55 V against 1.4 V.
+
+2.33 Supply rejection at sf
+---------------------------
+
+Seen in ``make crossings`` on commit cd3d880 with every block drawn: PSRR
+at 1 kHz read 57.4 dB at sf (slow NMOS, fast PMOS), 3.0 V and 85 C,
+within 3 dB of the specification's 55 dB, against 67.2 dB or more at the
+sign-off corners. The response was flat from 10 Hz to 3 kHz, so the path
+was a DC one and not Cm1's. An operating point and an AC run from VDDA in
+a copy of the run folder gave VCAS 1.843 V, C2 0.790 V and E2 0.568 V, so
+Q2 had 0.22 V of Vce. A fast PMOS gives the VCAS follower a small Vsg and a
+slow NMOS gives the cascodes a large Vgs, so sf is the skew that takes
+the pair's headroom. C1 and C2 followed VDDA at 0.117 V/V, and with Q2 in
+soft saturation that pull on its collector became an offset of 11.5 mV per
+volt of C2 at OUT, about three times that at tt.
+
+The attempts, each on the extracted netlists in that copy, are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - Follower MPF at 20 um / 16 um instead of 20 um / 8 um
+     - VCAS up 0.11 V and Vce of Q2 0.31 V: 77.4 dB. Every Vce rises by as
+       much, and the start-up's highest Vce was 1.28 V at ff_wcs and -20 C
+       against the 1.4 V row
+   * - Cascodes MC1 and MC2 at W/L 8 instead of 4
+     - C2 up 0.063 V and Vce of Q2 0.28 V: 73.3 dB
+   * - Both
+     - 94.8 dB
+
+The wider cascodes are in pigra_amp, drawn as 4 um units in the same
+order. They leave VCAS where it was, so they add less Vce at start-up. On
+the drawn macro (``signoff sim`` on commit 59820d3) PSRR at 1 kHz read
+73.3 dB at sf and 85 C and 82.8 dB at slow and 85 C, the phase margin at
+fast and 3.0 V 61.1 degrees with 52.6 degrees at no load, and the
+start-up's highest Vce at ff_wcs and -20 C 1.319 V against 1.281 V
+before.
+
 3. Crossings outside CI
 =======================
 
@@ -1015,6 +1137,10 @@ corners, which are listed in the table below.
      - ss, bcs resistors and capacitors, wcs HBT, 3.0 V, 85 C
    * - ff_wcs
      - ff, wcs resistors and capacitors, bcs HBT, 3.6 V, -20 C
+   * - sf
+     - sf, typical passives and HBT, 3.0 V, -20 and 85 C
+   * - fs
+     - fs, typical passives and HBT, 3.0 V, -20 and 85 C
 
 It was first run on commit 8f26439, with the core extracted (``signoff sim``
 labels these figures "on the schematic"). Every row was met except start-up
@@ -1070,6 +1196,65 @@ the table below.
    * - DC point against a 10 us transient
      - 2.8e-5 mV
      - ff_wcs
+
+With every block drawn, the MOS skews sf and fs were added. On commit
+cd3d880 every row was met except psrr_100k and, within 3 dB of its limit,
+PSRR at 1 kHz at sf and 85 C (57.4 dB, 2.33). With the cascodes of 2.33 it
+was run again on commit 7cbf898, the crossings side by side on three cores
+each. It took 17 min 26 s on 8 cores, no run folder fell back to the
+transient operating point, and every row was met at every crossing except
+psrr_100k, which read 19.7 to 25.5 dB. The worst figures are in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Row
+     - Worst
+     - Crossing
+   * - Tempco
+     - 7.2 ppm/C
+     - fast, 3.0 V
+   * - Output error over corners
+     - +0.103 %
+     - ff_wcs
+   * - Output noise
+     - 73.7 uVrms
+     - slow, 85 C
+   * - PSRR at 1 kHz
+     - 73.3 dB
+     - sf, 85 C
+   * - Phase margin, 0.1 to 5 mA
+     - 61.1 degrees
+     - fast, 3.0 V, 85 C
+   * - Phase margin, no load
+     - 52.7 degrees
+     - fast, 3.0 V, 85 C
+   * - Gain margin
+     - 13.9 dB
+     - fast, 3.0 V, 85 C
+   * - Start-up error 50 us after enable
+     - -0.0097 %
+     - ff_wcs
+   * - Start-up peak
+     - 1.510 V
+     - ff_wcs
+   * - Vce at start-up
+     - 1.319 V
+     - ff_wcs
+   * - Iq
+     - 139.2 uA
+     - fast, 3.0 V
+   * - DC point against a 10 us transient
+     - 2.3e-5 mV
+     - ff_wcs
+
+The first run beside ``make signoff`` and ``make loadstep``, with every
+crossing on every core, ran the machine out of its 24 GB: a loop-bench run
+holds about 1 GB, and the kernel ended one ngspice. That run was stopped and
+not used. ``make crossings`` now gives each crossing three cores, and ``make
+signoff`` gives each block's configuration two.
 
 4. Release run
 ==============

@@ -18,8 +18,9 @@ model bench and the benches of the macro with its logic were built, and were
 not reviewed by others. A review of the drawn core and the logic ran CI on a
 clean clone, read the configurations and the pending list, reran the failing
 cases by hand and added findings 31 to 33. Findings 34 to 39 were met in the
-gate-level runs and in the trim bench at the passive crossings, and were not
-reviewed by others. The table in section 2 keeps each
+gate-level runs and in the trim bench at the passive crossings, and findings
+43 to 52 while the five other blocks were drawn and the crossings were run
+again; they were not reviewed by others. The table in section 2 keeps each
 finding with its failing case, its severity, the fix or the reason for none, and
 the bench or run of this project that covers it. The fixes ease no limit of the
 PIGRA specification.
@@ -397,3 +398,81 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - None yet: a switch holding X at VDDA while disabled is the mend, and
        needs the start-up, loop and PSRR benches again (design notes 2.30).
      - Start-up, iq and cosim benches in the sign-off run
+   * - 43
+     - Cm1 and Cbal need 126 um square plates, and a MIM may not exceed
+       5625 um2 (MIM.g), so neither could be one kit device.
+     - Blocking
+     - Each is four 63 um units on one Metal5 plate, drawn alike, and CX is
+       two units. The schematic keeps one device each, because LVS compares
+       the total area (design notes 2.31).
+     - DRC of signoff/pigra_amp.toml; psrr_1k_amp
+   * - 44
+     - Cbal had C1 on its top plate, so the substrate capacitance of Cm1's
+       bottom plate loaded C2 alone and unbalanced the supply's path into the
+       mirror that Cbal cancels.
+     - Eroding
+     - Cbal is turned round, VSS on the top plate and C1 on the bottom plate,
+       as C2 is on Cm1. The extraction gives 176.8 fF on C1 and 177.5 fF on
+       C2 (design notes 2.31).
+     - psrr_1k_amp in signoff/pigra_amp.toml and psrr_1k in the sign-off run
+   * - 45
+     - Four by four Via4 arrays at the MIM top-plate pads of pigra_amp broke
+       the larger spacing of large via arrays (V4.b1, 94 places).
+     - Blocking
+     - Via4 is drawn as a column 1 um wide (design notes 2.31).
+     - DRC of signoff/pigra_amp.toml
+   * - 46
+     - The inner strips of pigra_ls's bleeder stack had only the PCell's
+       0.048 um2 of Metal1 (M1.d, 6 places).
+     - Blocking
+     - Each is grown to 0.16 x 0.6 um (design notes 2.31).
+     - DRC of signoff/pigra_ls.toml
+   * - 47
+     - In pigra_bias the source and drain wires of the two-finger devices
+       started at the total width, not the finger's, so LVS found six hv
+       PMOS against four.
+     - Blocking
+     - The wires start at w/ng (design notes 2.31).
+     - LVS of signoff/pigra_bias.toml
+   * - 48
+     - In pigra_bias the Metal3 lines ended in the middle of the Via3 arrays
+       under the capacitor bars (V3.c1, 3 places).
+     - Blocking
+     - They run to the top of each bar (design notes 2.31).
+     - DRC of signoff/pigra_bias.toml
+   * - 49
+     - With every block drawn, the rows were still judged on a schematic,
+       because the benches' kit inverters and buffers were plain SPICE. Listed
+       with the kit's layout, they met the kit's stdcell SPICE in the
+       configuration's include, and ngspice keeps the first definition of a
+       subcircuit, so the extracted cells would have been dropped with a
+       warning.
+     - Caveat
+     - sg13g2_inv_1 and sg13g2_buf_1 are cells of signoff/pigra.toml with the
+       kit's layout, and the stdcell SPICE is no longer included there
+       (design notes 2.32).
+     - The sign-off run, whose rows read "met" with no schematic left
+   * - 50
+     - The planted fault cascode_gate_vdda patched pigra_amp's schematic,
+       which the macro no longer simulates once the block takes its layout,
+       so the fault could not have moved a figure.
+     - Blocking
+     - The fault now wires the amplifier's VCAS pin to VDDA in the top level,
+       cells/pigra.spice, which is still a schematic (design notes 2.32).
+     - Fault cascode_gate_vdda in the sign-off run
+   * - 51
+     - The routing between the blocks is not drawn. Its capacitance is the
+       estimate that stood for whole nets before the blocks were drawn, so the
+       wiring inside the blocks is counted twice on those nets.
+     - Caveat
+     - None yet: the estimates err on the side of more capacitance, 10 to
+       60 fF a net, and are kept until the macro's top level is drawn.
+     - Every bench of the sign-off run
+   * - 52
+     - PSRR at 1 kHz read 57.4 dB at sf, 3.0 V and 85 C on the drawn macro,
+       within 3 dB of the 55 dB row: Q2 had 0.22 V of Vce, and its soft
+       saturation turned the supply's pull on C2 into an offset.
+     - Eroding
+     - Cascodes MC1 and MC2 at W/L 8, which raise C1 and C2 by 63 mV
+       without raising VCAS (design notes 2.33).
+     - make crossings, sf at 3.0 V and both temperature ends

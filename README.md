@@ -6,10 +6,10 @@ A Brokaw pair of npn13G2 transistors is the loop's input pair, so no MOS amplifi
 noise is multiplied into the output. A 3-bit trim of the PTAT resistor, chosen at 27 C and 3.3 V, sets
 the output to 1.5 V on each part.
 
-Every block is a hand-written SPICE subcircuit simulated in ngspice on the kit's models. The bandgap
-core (pigra_core: the pair, R1, R2 with the trim network, the divider and CF) is drawn, passes the
-kit's DRC and LVS, and every row of the macro is simulated with its extracted netlist. The other
-blocks are simulated as schematics with estimated wire loads.
+Every block is a hand-written SPICE subcircuit simulated in ngspice on the kit's models. All six
+analog blocks are drawn by short KLayout scripts from the kit's cells, pass the kit's DRC and LVS, and
+every row of the macro is simulated with their extracted netlists. The routing between the blocks is
+not drawn yet, and its capacitance is estimated.
 
 ## 1. Block diagram
 
@@ -52,79 +52,80 @@ The macro has the following ports.
 
 ## 3. Results
 
-The first table below is the `signoff run signoff/pigra.toml` of `.ci/run` on a clean clone of commit
-72fdbfd on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification. pigra_core was
-simulated from its extracted layout and the other blocks from their schematics with estimated wire
-loads; the sign-off command labels such rows "on the schematic" because not every block is drawn. The
-trim rows hold 30 fixed-seed mismatch samples. The rows from the loop's gain margin on are the
-project's own. The rows marked "gates in Icarus" run pigra_ctrl's routed gates in Icarus inside
-ngspice, with transistor output buffers. The verdict was SIGNOFF PASS, with the three planted faults
-caught; the stretch row at 100 kHz is missed and gates nothing. The whole `.ci/run` took 19 min 1 s
-on 8 cores. Against the CI run of commit 53b00e7, the trim search now confirmed by transients and the
-rshunt option (section 5.1) move the trimmed output by up to 0.01 mV, and the benches that start from
-the disabled macro give other start-up figures. The disabled operating point moved at one named node,
-the mirror's output X, which floats while disabled (doc/design_notes.rst, 2.30).
+The first table below is the `signoff run signoff/pigra.toml` of `make signoff` in the working tree
+of commit 59820d3 on 2026-12-25, at the typical, slow and fast corners of the PIGRA specification.
+Every analog block was simulated from its extracted layout, and the EN and TRIM drivers and the
+cosim bench's output buffers from the kit's own layout of sg13g2_inv_1 and sg13g2_buf_1. The routing
+between the blocks is not drawn, and cells/pigra.spice holds an estimated capacitance for each of its
+nets. The trim rows hold 30 fixed-seed mismatch samples. The rows from the loop's gain margin on are
+the project's own. The rows marked "gates in Icarus" run pigra_ctrl's routed gates in Icarus inside
+ngspice. The verdict was SIGNOFF PASS, with the three planted faults caught; the stretch row at
+100 kHz is missed and gates nothing. That run shared the machine with make crossings and make
+loadstep and took 53 minutes; its timing is not CI's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | -0.14458 | % | tt sample 18 | -0.14458 | 0.14402 | met on the schematic |
-| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.2295 | ppm/C | fast | 5.4323 | 7.2295 | met on the schematic |
-| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic |
-| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 64.78 | dB | fast temp=85 vdd=3.0 | 64.78 | 87.128 | met on the schematic |
-| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met on the schematic |
-| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.027632 | % | slow temp=-20 | -0.027632 | 2.0199e-07 | met on the schematic |
-| Quiescent current from both supplies at no load, taken from a transient | at most 150 | 119.54 | uA | tt | 119.54 | 119.54 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2203 | V | fast temp=-20 | 1.0112 | 1.2203 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.50502 | V | slow | 0.501 | 0.50502 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.63969 | V | fast | 0.58132 | 0.63969 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.63972 | V | fast temp=-20 | 0.501 | 0.63972 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.63969 | V | fast temp=-20 | 0.501 | 0.63969 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.5811 | V | slow temp=-20 vdd=3.0 | 0.501 | 0.5811 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 0.90724 | V | fast temp=-20 | 0.64663 | 0.90724 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.86399 | V | slow | 0.61924 | 0.86399 | met on the schematic |
-| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.732 | dB | slow temp=85 vdd=3.0 | 19.732 | 25.949 | missed on the schematic (stretch) |
-| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 74.093 | uVrms | slow temp=85 | 54.636 | 74.093 | met on the schematic (stretch) |
-| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.104 | % | tt vdd=3.0 | 0.10333 | 0.104 | met on the schematic |
-| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.053333 | % | tt temp=85 | -0.018667 | 0.053333 | met on the schematic |
-| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 | 0.0997 | mV | fast | 0.0703 | 0.0997 | met on the schematic |
+| Output after trim, error from 1.5 V, across mismatch, at 27 C, 3.3 V, typical process, 1 mA | at least -0.5, at most 0.5 | -0.15453 | % | tt sample 24 | -0.15453 | 0.14708 | met |
+| Tempco after trim (code chosen at 27 C, 3.3 V), box method over -20 to 85 C, 1 mA | at most 40 | 7.0843 | ppm/C | fast | 5.4091 | 7.0843 | met |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load, from .noise | at most 150 | 73.685 | uVrms | slow temp=85 | 54.483 | 73.685 | met |
+| PSRR at 1 kHz, 5 mA load, 3.0 V supply, at -20 and 85 C | at least 55 | 82.769 | dB | tt temp=85 vdd=3.0 | 82.769 | 94.011 | met |
+| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C | at least 45 | 61.101 | deg | fast temp=85 | 61.101 | 65.692 | met |
+| Output error from its final value 50 us after enable rises, at -20 and 85 C | at least -1, at most 1 | -0.067962 | % | slow temp=-20 | -0.067962 | 1.6865e-07 | met |
+| Quiescent current from both supplies at no load, taken from a transient | at most 150 | 119.31 | uA | tt | 119.31 | 119.31 | met |
+| Highest npn13G2 collector-emitter voltage during enable and supply start-up | at most 1.4 | 1.2701 | V | fast temp=-20 | 1.0785 | 1.2701 | met |
+| Highest npn13G2 collector-emitter voltage in the trim bench | at most 1.4 | 0.56377 | V | slow | 0.56198 | 0.56377 | met |
+| Highest npn13G2 collector-emitter voltage in the tempco bench | at most 1.4 | 0.6925 | V | fast | 0.63202 | 0.6925 | met |
+| Highest npn13G2 collector-emitter voltage in the regulation bench | at most 1.4 | 0.69254 | V | fast temp=-20 | 0.56198 | 0.69254 | met |
+| Highest npn13G2 collector-emitter voltage in the noise bench | at most 1.4 | 0.6925 | V | fast temp=-20 | 0.56198 | 0.6925 | met |
+| Highest npn13G2 collector-emitter voltage in the PSRR bench | at most 1.4 | 0.6318 | V | slow temp=-20 vdd=3.0 | 0.56198 | 0.6318 | met |
+| Highest npn13G2 collector-emitter voltage in the loop-stability bench | at most 1.4 | 0.94478 | V | fast temp=-20 | 0.69833 | 0.94478 | met |
+| Highest npn13G2 collector-emitter voltage in the quiescent-current bench | at most 1.4 | 0.88669 | V | slow | 0.61656 | 0.88669 | met |
+| PSRR at 100 kHz, 5 mA load, 3.0 V supply (stretch) | at least 35 | 19.662 | dB | slow temp=85 vdd=3.0 | 19.662 | 25.901 | missed (stretch) |
+| Integrated output noise, 10 Hz to 100 kHz, 1 mA load (stretch) | at most 100 | 73.685 | uVrms | slow temp=85 | 54.483 | 73.685 | met (stretch) |
+| Output error from 1.5 V, trimmed, loads 0.1 to 5 mA, supply 3.0 to 3.6 V, typical corner | at least -0.5, at most 0.5 | 0.10333 | % | tt vdd=3.0 | 0.10267 | 0.10333 | met |
+| Output error from 1.5 V, trimmed at 27 C and 3.3 V, loads 0.1 to 5 mA, every corner, -20 and 85 C | at least -1, at most 1 | 0.058 | % | slow temp=85 | -0.018 | 0.058 | met |
+| Real-number SystemVerilog model against the transistors, output over -20 to 85 C (model) | at most 1 | 0.1077 | mV | fast | 0.0728 | 0.1077 | met |
 | Self-checking bench of the control logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 | 78.727 | ns | tt | 78.727 | 78.727 | met |
 | Worst hold slack of the routed control logic at the kit's slow and fast corners, 5% derate | at least 0 | 0.1347 | ns | tt | 0.1347 | 0.1347 | met |
 | Routing and DRC violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.475 | dB | fast temp=85 | 12.475 | 15.956 | met on the schematic |
-| Loop phase margin with no load, only the 100 pF | at least 45 | 53.014 | deg | fast temp=85 | 53.014 | 63.187 | met on the schematic |
-| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.26871 |  | fast temp=-20 | 0.06485 | 0.26871 | met on the schematic |
-| Highest output during enable and supply start-up | at most 1.65 | 1.5008 | V | tt temp=85 | 1.4997 | 1.5008 | met on the schematic |
-| Supply current with EN low | at most 1 | 0.0032037 | uA | tt | 0.0032037 | 0.0032037 | met on the schematic |
-| Supply current with VDDA on and VDDD absent | at most 1 | 0.0001025 | uA | tt | 0.0001025 | 0.0001025 | met on the schematic |
-| Highest output with VDDA on and VDDD absent | at most 0.05 | 1.6023e-08 | V | tt | 1.6023e-08 | 1.6023e-08 | met on the schematic |
-| EN after en_req, through the two-flip-flop synchroniser (gates in Icarus) | at least 0.1, at most 0.3 | 0.15211 | us | fast | 0.15211 | 0.15216 | met on the schematic |
-| ready after EN rises: 600 cycles of the 10 MHz clock (gates in Icarus) | at least 59.9, at most 60.1 | 60.001 | us | tt | 60 | 60.001 | met on the schematic |
-| OUT's distance from its final value when ready rises (gates in Icarus) | at most 1 | 0.0023211 | % | slow | 0 | 0.0023211 | met on the schematic |
-| OUT's step at a trim write from code 4 to 5, over a macro held at code 5 (gates in Icarus) | at least 0.8, at most 1.2 | 0.99416 |  | tt | 0.99416 | 1.0008 | met on the schematic |
-| Highest output in the run with the control logic (gates in Icarus) | at most 1.65 | 1.5118 | V | slow | 1.4998 | 1.5118 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage in the run with the control logic (gates in Icarus) | at most 1.4 | 0.94654 | V | slow | 0.56097 | 0.94654 | met on the schematic |
+| Loop gain margin at both breaks, loads from 0 to 5 mA | at least 10 | 12.72 | dB | fast temp=85 | 12.72 | 15.076 | met |
+| Loop phase margin with no load, only the 100 pF | at least 45 | 52.757 | deg | fast temp=85 | 52.757 | 62.622 | met |
+| Ring-down of a 0.1 to 5 mA load step: each swing at most half the one before | at most 0.5 | 0.22411 |  | fast temp=-20 | 0.069843 | 0.22411 | met |
+| Highest output during enable and supply start-up | at most 1.65 | 1.5009 | V | slow temp=85 | 1.4997 | 1.5009 | met |
+| Supply current with EN low | at most 1 | 0.0032217 | uA | tt | 0.0032217 | 0.0032217 | met |
+| Supply current with VDDA on and VDDD absent | at most 1 | 0.000131 | uA | tt | 0.000131 | 0.000131 | met |
+| Highest output with VDDA on and VDDD absent | at most 0.05 | 7.7641e-09 | V | tt | 7.7641e-09 | 7.7641e-09 | met |
+| EN after en_req, through the two-flip-flop synchroniser (gates in Icarus) | at least 0.1, at most 0.3 | 0.15212 | us | fast | 0.15212 | 0.1522 | met |
+| ready after EN rises: 600 cycles of the 10 MHz clock (gates in Icarus) | at least 59.9, at most 60.1 | 60.001 | us | tt | 60 | 60.001 | met |
+| OUT's distance from its final value when ready rises (gates in Icarus) | at most 1 | 0.0034485 | % | slow | 0 | 0.0034485 | met |
+| OUT's step at a trim write from code 4 to 5, over a macro held at code 5 (gates in Icarus) | at least 0.8, at most 1.2 | 0.99416 |  | tt | 0.99416 | 1.001 | met |
+| Highest output in the run with the control logic (gates in Icarus) | at most 1.65 | 1.5118 | V | slow | 1.4998 | 1.5118 | met |
+| Highest npn13G2 collector-emitter voltage in the run with the control logic (gates in Icarus) | at most 1.4 | 0.9634 | V | slow | 0.6065 | 0.9634 | met |
 | Self-checking bench of the control logic on its routed gates, in Icarus: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 8.1123e-06 | mV | tt sample 29 | 2.9948e-06 | 8.1123e-06 | met on the schematic |
-| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 1.3501e-05 | mV | fast | 9.283e-06 | 1.3501e-05 | met on the schematic |
-| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 1.7748e-05 | mV | tt temp=-20 | 5.7671e-06 | 1.7748e-05 | met on the schematic |
-| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 2.2543e-05 | mV | fast temp=27 | 3.2118e-06 | 2.2543e-05 | met on the schematic |
-| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.4054e-05 | mV | fast temp=-20 vdd=3.0 | 1.4121e-06 | 1.4054e-05 | met on the schematic |
+| Trim bench: change of OUT in a 10 us transient from its DC points | at most 0.1 | 7.5201e-06 | mV | tt sample 18 | 2.2136e-06 | 7.5201e-06 | met |
+| Tempco bench: change of OUT in a 10 us transient from -20 and 85 C | at most 0.1 | 1.6531e-05 | mV | fast | 7.7616e-06 | 1.6531e-05 | met |
+| Regulation bench: change of OUT in a 10 us transient from each load's DC point | at most 0.1 | 2.0434e-05 | mV | fast temp=-20 | 1.412e-05 | 2.0434e-05 | met |
+| Noise bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.9474e-05 | mV | slow temp=27 | 5.2751e-06 | 1.9474e-05 | met |
+| PSRR bench: change of OUT in a 10 us transient from its DC point | at most 0.1 | 1.6768e-05 | mV | slow temp=-20 vdd=3.0 | 3.6989e-06 | 1.6768e-05 | met |
 
-The second table is the drawn core's own configuration from the same run. Its DRC had zero errors, its
-LVS matched, the planted layout fault was caught, and its verdict was SIGNOFF PASS. The row is judged
-on the extracted core, with the other five blocks as plain SPICE.
+The second table is the drawn blocks' own configurations from the same run. Each lists its block
+alone, brings the others in as plain SPICE (the core extracted, the rest as schematics), and holds
+zero DRC errors, an LVS match and one row on its extracted block. pigra_core's planted layout fault
+was caught. Wiring is the capacitance that the extraction adds inside the block.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Block | Size (um) | Area (um2) | DRC | LVS | Wiring (fF) | Own row, worst | Verdict |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin for loads from 0.1 to 5 mA, at -20 and 85 C, with pigra_core drawn and extracted | at least 45 | 63.288 | deg | fast temp=85 | 63.288 | 65.587 | met |
+| pigra_core | 187.2 x 245.1 | 45883 | no violation | 524 devices, 8 ports | 1838 | phase margin 62.5 deg (fast, 85 C) | SIGNOFF PASS |
+| pigra_amp | 261.4 x 192.2 | 50241 | no violation | 9 devices, 9 ports | 555 | PSRR at 1 kHz 83.2 dB (tt, 85 C) | SIGNOFF PASS |
+| pigra_pass | 96.7 x 70.6 | 6828 | no violation | 9 devices, 6 ports | 237 (and 205 resistors) | regulation +0.058 % (slow, 85 C) | SIGNOFF PASS |
+| pigra_bias | 129.1 x 126.0 | 16254 | no violation | 12 devices, 11 ports | 212 | noise 73.7 uVrms (slow, 85 C) | SIGNOFF PASS |
+| pigra_start | 117.8 x 105.8 | 12466 | no violation | 17 devices, 10 ports | 299 | start-up error -0.067 % (slow, -20 C) | SIGNOFF PASS |
+| pigra_ls | 114.7 x 54.0 | 6189 | no violation | 27 devices, 12 ports | 222 | Iq 119.3 uA (tt) | SIGNOFF PASS |
 
-`signoff run --release` was run once on each configuration in a clean clone of commit cd9876d, after
-its `.ci/run`, and both verdicts were SIGNOFF PASS: signoff/pigra.toml with 42 of 42 spec items and 3
-of 3 faults caught, signoff/pigra_core.toml with DRC, LVS, PEX, its row and its layout fault. PIGRA is
-signed off with the core drawn and the other analog blocks as schematics. The rows of the five blocks
-still to be drawn, each in a configuration of its own, stand on signoff/pending.
+`signoff run --release` was last run on commit cd9876d, when only the core was drawn; both verdicts
+were then SIGNOFF PASS. It was not run on the drawn blocks.
 
 `make gates` runs the same sequence with the logic's gates in transistors, extracted from the routed
 layout, outside CI (section 5.7). On commit 53b00e7, before the rshunt option and the confirmed trim
@@ -139,7 +140,7 @@ section 5, records it with the earlier runs and their failures.
 | fast | 0.1504 | 60.0001 | 0 | 5.513 | 0.997 | 0.563 | 1.4998 | 88 |
 
 Figures 1 to 3 (doc/fig_tempco.png, doc/fig_startup.png, doc/fig_loop.png) were drawn by
-tools/plot_datasheet.py from the CI run of commit cd9876d, with the core extracted.
+tools/plot_datasheet.py from the make signoff run of commit 59820d3, with every block extracted.
 
 ![Trimmed output against temperature](doc/fig_tempco.png)
 
@@ -165,10 +166,11 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws pigra_core, extracts it and writes the netlist that the benches simulate |
-| `make rules` | measures LU.b and the wide-metal spacing on the drawn core with tools/pigra_rules.py |
-| `make signoff` | runs `signoff run` on signoff/pigra.toml and signoff/pigra_core.toml, as CI does |
-| `make crossings` | runs every bench at the corner crossings outside CI |
+| `make layout` | draws the six analog blocks, extracts pigra_core and writes the netlist of it that the benches simulate |
+| `make rules` | measures LU.b and the wide-metal spacing on every drawn block with tools/pigra_rules.py |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ (the macro and the six drawn blocks) side by side, as CI does |
+| `make crossings` | runs every bench at the corner crossings and the MOS skews sf and fs outside CI, and lists the missed rows |
+| `make loadstep` | runs 0.1 to 5 mA load steps at 47, 100 and 220 pF with edges from 5 us to 100 ns at the three corners outside CI |
 | `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram, the error after trim and the DC points' largest move |
 | `make trim_crossings` | the same with 30 samples at each passive crossing (ss_bcs and ff_wcs), where the trim's range can run out |
 | `make gates` | runs the macro with its logic's gates in transistors at the three corners outside CI |
@@ -202,15 +204,24 @@ The loop is shown in doc/fig_loop.png. Broken at the pass gate, its phase dips t
 that break. The divider break, the margins at every corner and the load-step transients show the closed
 loop settling.
 
-The loop crosses over near 85 kHz. In the loop bench of the first cut (commit 963296c, schematic), a 0.1 to 5 mA
-load step with 100 ns edges into the 100 pF load moves the output by -0.39 to -0.43 V, and the return step
-by +0.55 to +0.61 V, at the typical corner at both temperature ends, slow and cold, and fast and hot. The
-output is back within 1 mV after 8 to 13 us. A designer who needs smaller steps must add output
-capacitance or slow the load's edges. In a hand run of the loop bench's deck at the slow corner and 85 C
-(extracted core, commit 8f26439), the release peak was 2.14 V with 100 ns edges, 1.88 V with 1 us edges
-and 1.57 V with 5 us edges. A clamp on OUT and a pull-up on the pass gate were tried and not kept
-(doc/design_notes.rst, 2.19). The loop bench prints the highest output over the step and its release
-(loadstep_peak_v), which no row holds yet.
+The loop crosses over near 85 kHz and answers a load step in about a microsecond. Within a faster
+edge, G follows OUT through Cm2, so the pass device's Vsg changes by the 0.75 V between the two loads
+only as OUT moves with it, and that swing sets the dip and the release peak. `make loadstep` (on
+commit 59820d3, every block extracted) steps the load from 0.1 to 5 mA and back with linear edges at
+47, 100 and 220 pF. The table below gives its figures at 100 pF; the datasheet (section 4.4) gives the
+other capacitances.
+
+| Corner | Dip, 100 ns edges | Release peak, 100 ns edges | Release peak, 1 us edges | Fastest edge within 1.65 V |
+|---|---|---|---|---|
+| tt | -243 mV | 2.00 V | 1.595 V | 1 us |
+| slow | -239 mV | 2.02 V | 1.602 V | 1 us |
+| fast | -261 mV | 1.97 V | 1.587 V | 500 ns |
+
+Over 47 to 220 pF the fastest such edge is 1 us or 500 ns (datasheet, section 4.4). The loop
+bench's own step, whose kit switch releases the load faster, peaks at 2.04 to 2.15 V in the sign-off
+run above. A designer who needs smaller steps must slow the load's edges. A clamp on OUT and a pull-up
+on the pass gate were tried and not kept (doc/design_notes.rst, 2.19). The loop bench prints the
+highest output over its step and release (loadstep_peak_v), which no row holds yet.
 
 ### 5.3 Start-up
 
@@ -220,15 +231,16 @@ loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current cha
 pair's Q2 carries less than about 3.6 uA, which a 1/8 copy of NB senses, a kick of up to 8 uA pulls D, so
 the second stage has current to pull G down while the pair is starved. In the sign-off run above the
 output rises to 1.5 V with no overshoot above 1.501 V, at enable and on a VDDA ramp with EN high, and is
-within 1% of its final value 22 to 41 us after enable. The rise is not monotonic: G is released about 1 us after enable, before VB's filtered copy has
-caught up, and OUT can bump to 0.8 V before the soft start pulls it back. On a load release from 5 to
-0.1 mA the output rises by up to 0.6 V, above the 1.65 V that start-up is held to; this is on the pending
-list.
+within 0.068 % of its final value 50 us after enable. The rise is not monotonic: G is released about
+1 us after enable, before VB's filtered copy has caught up, and OUT can bump to 0.8 V before the soft
+start pulls it back. On a load release from 5 to 0.1 mA with 100 ns edges the output rises to 1.93 to
+2.15 V (section 5.2), above the 1.65 V that start-up is held to; this is on the pending list.
 
-The crossings of `make crossings` (doc/design_notes.rst, section 3) were run on commit 9da5ac5 with the
-core extracted. At ff with wcs resistors and capacitors, bcs HBT, 3.6 V and -20 C, the output settled
-within 1% in 44.1 us, the longest of any case, and peaked at 1.502 V. Every row was met at the four
-crossings except the stretch row psrr_100k.
+`make crossings` (doc/design_notes.rst, section 3) was run on commit 7cbf898 with every block drawn, at
+the four crossings and the MOS skews sf and fs at 3.0 V and both temperature ends. Every row was met
+except the stretch row psrr_100k. The closest to their limits were the start-up's highest Vce, 1.319 V
+at ff with wcs passives and -20 C, and PSRR at 1 kHz, 73.3 dB at sf and 85 C, which read 57.4 dB before
+the cascodes were widened (doc/design_notes.rst, 2.33).
 
 ### 5.4 HBT operating range
 
@@ -250,19 +262,46 @@ selft=1, so layout/pigra_core_pex.py sets selft=0 again and drops the shorted du
   breaks, not from a small-signal sizing model, which was not written.
 - VCAS is VB plus the Vsg of a follower, with no resistor. A 5 pF capacitor holds it as the cascodes' AC
   ground, and VB is filtered at the follower's gate.
-- Cbal (24 pF, C1 to VSS) matches Cm1, for supply rejection at 1 kHz.
+- Cbal (24 pF, C1 to VSS) matches Cm1, for supply rejection at 1 kHz. C1 sits on its bottom plate, as
+  C2 does on Cm1's, so both take the same plate capacitance to the substrate.
 - The divider is 19/43 units and draws 13 uA, to centre the trim.
 - pigra_start also holds the soft start and the hold of G, and its kick senses the mirror current at NB,
   so it has ports NB, VCAS, FD and G.
 
-### 5.6 Drawn core
+### 5.6 Drawn blocks
 
-pigra_core is drawn by layout/pigra_core.py in 187 x 245 um (figure 4). The 21 x 21 pair array has a Q1
-unit at the centre of each 3 x 3 tile and a ring of dummy units. R1 with R2 and RT with RB are
-interdigitated rows of unit rppd with end dummies, followed by the trim segments, their switches and CF.
-C1 and C2 run on separate tracks with a VSS shield between them, which leaves 11 fF of coupling.
+Each analog block is drawn by its own script in layout/, from the kit's PCells and straight wires that
+the script places (figure below, from left to right pigra_core, pigra_amp, pigra_pass, pigra_bias,
+pigra_start and pigra_ls). layout/shapes.py holds the layers and the box, cut, port and tie calls that
+every script uses.
 
-![Drawn pigra_core](doc/fig_layout.png)
+- pigra_core (187 x 245 um): the 21 x 21 pair array has a Q1 unit at the centre of each 3 x 3 tile and
+  a ring of dummy units. R1 with R2 and RT with RB are interdigitated rows of unit rppd with end
+  dummies, followed by the trim segments, their switches and CF. C1 and C2 run on separate tracks with
+  a VSS shield between them, which leaves 11 fF of coupling.
+- pigra_amp (261 x 192 um): MP1 and MP2 are one row of ten 5 um fingers, a dummy at each end and the
+  order MP1 MP1 MP2 MP2 MP2 MP2 MP1 MP1 between them, so their centroids coincide. MC1 and MC2 are six
+  4 um units in the order dummy, MC1, MC2, MC2, MC1, dummy, and the C1 and C2 tracks are equal in
+  length and layer with a VSS shield between them. A MIM may not exceed 5625 um2, so Cm1 and Cbal are
+  each four 63 um units on one Metal5 plate, drawn alike, and CX is two units. The extraction gives
+  176.8 fF on C1 and 177.5 fF on C2 (commit 59820d3).
+- pigra_pass (97 x 71 um): MPASS is twenty 10 um fingers whose drains and sources are joined on 5.6 um
+  bars of Metal3 and Metal4 that end at the OUT and VDDA pins. From the resistance that its own
+  configuration extracts, 5 mA drops about 1.9 mV from the drains to the OUT pin and as much on VDDA,
+  mostly in contacts and vias. G is on Cm2's top plate, so the substrate capacitance of the bottom
+  plate falls on GZ. Rz, the four bleed units with end dummies, and the switches sit beside it.
+- pigra_bias, pigra_start and pigra_ls (129 x 126, 118 x 105 and 115 x 54 um): rows of devices with
+  Metal2 tracks above and below each row and one Metal3 spine a net, drawn by layout/rows.py from each
+  script's table of rows. MBL1 and MBL2 share a source strip, as do MFD and MFS. In pigra_ls the thin
+  oxide devices on VDDD and the thick oxide devices on VDDA sit in separate wells.
+
+tools/pigra_rules.py (`make rules`) measures the farthest N+ point from a substrate tie as 17.3 um in
+pigra_core, 7.0 um in pigra_amp, 5.0 um in pigra_pass, 6.6 um in pigra_bias, 6.4 um in pigra_start
+and 7.0 um in pigra_ls, against the 20 um of LU.b, and finds no wide-metal spacing below its rule.
+The routing between the blocks is not drawn: each net between blocks keeps an estimated capacitance
+in cells/pigra.spice, from 10 to 60 fF.
+
+![Drawn blocks](doc/fig_layout.png)
 
 ### 5.7 Control logic and model
 
@@ -295,7 +334,7 @@ parameters.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block; pigra_core.spice is written by cells/gen_core.py |
-| layout/ | the drawing script of pigra_core and the script that prepares its extracted netlist |
+| layout/ | one drawing script a block, their shared calls (shapes.py, and rows.py for the three small blocks) and the script that prepares the core's extracted netlist |
 | benches/ | ngspice decks, the shared harness and control scripts |
 | tools/pigra_meas.py | measurements that the benches' post scripts print |
 | tools/pigra_rules.py | the own LU.b and wide-metal spacing measurement |
@@ -306,6 +345,6 @@ parameters.
 | model/ | the real-number model of the output |
 | tb/ | the control logic's Icarus testbenches and their script |
 | flow/ | the stock OpenROAD flow script for pigra_ctrl, its settings and the extraction of its routed GDS |
-| signoff/ | the sign-off configurations, the locked limits and the pending list; signoff/gates/ holds the configuration of `make gates` |
+| signoff/ | the sign-off configurations, the locked limits and the pending list; signoff/gates/ and signoff/loadstep/ hold the configurations of `make gates` and `make loadstep` |
 | tests/ | tests of the measurements, rule script and control scripts, their cases and the planted faults |
 | doc/ | datasheet, design review record, design notes and datasheet figures |
