@@ -71,6 +71,8 @@ layout: $(CORE_PEX) $(BLOCK_GDS)
 build/layout/%.gds: layout/%.py layout/shapes.py
 	$(PYTHON_EXE) $<
 
+build/layout/pigra_bias.gds build/layout/pigra_start.gds build/layout/pigra_ls.gds: layout/rows.py
+
 $(CORE_PEX): $(CORE_GDS) cells/pigra_core.spice layout/pigra_core_pex.py
 	$(SIGNOFF) extract -D core_netlist= signoff/pigra_core.toml pigra_core
 	$(PYTHON) layout/pigra_core_pex.py build/extracted/pigra_core.spice $@
