@@ -5,8 +5,9 @@
 .subckt pigra_bias VDDA VSS D VB NB VCAS ENH ENB C1 C2 FD
 
 * ---- Sink bias from the mirror ----
-* same device as MP1: copies the pair's 10 uA
-* junctions as drawn: two outer source strips, one inner drain strip 0.38 um wide
+* MP1's W and L: copies the pair's 10 uA. Drawn as two 10 um fingers, where
+* MP1 has four of 5 um, with two outer source strips and one inner drain
+* strip 0.38 um wide
 XMPB NB D VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

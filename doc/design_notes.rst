@@ -1043,12 +1043,14 @@ blocks' schematics as they then were) read 67.2 dB at worst, fast and
 
 The pass block's configuration extracts resistance as well as capacitance,
 because 5 mA flows through its wiring, and so does pigra_pass in
-signoff/pigra.toml. From that netlist, 5 mA spread over the 20 fingers drops
-about 1.9 mV from the drains to the OUT pin and as much on VDDA, mostly in
-contacts and vias. The drop lies inside the loop, which senses OUT in the
-core. The output moved by at most 0.0007 % between 0.1 and 5 mA, and the
-row's figure at tt was the same to four digits with capacitance alone. The loop bench at
-tt on the drawn pass block gave 64.7 degrees against 64.9 on its schematic.
+signoff/pigra.toml. Worked out by hand from that netlist while the block
+was drawn, 5 mA spread over the 20 fingers drops about 1.9 mV from the
+drains to the OUT pin and as much on VDDA, mostly in contacts and vias. The
+drop lies inside the loop, which senses OUT in the core. In the runs made
+while drawing, the output moved by at most 0.0007 % between 0.1 and 5 mA,
+the row's figure at tt was the same to four digits with capacitance alone,
+and the loop bench at tt gave 64.7 degrees on the drawn pass block against
+64.9 on its schematic. Those runs came before the wider cascodes of 2.33.
 
 The first scripts of pigra_bias, pigra_start and pigra_ls repeated their
 row, track and spine code, about 100 lines each. It is now layout/rows.py,
@@ -1088,8 +1090,8 @@ a copy of the run folder gave VCAS 1.843 V, C2 0.790 V and E2 0.568 V, so
 Q2 had 0.22 V of Vce. A fast PMOS gives the VCAS follower a small Vsg and a
 slow NMOS gives the cascodes a large Vgs, so sf is the skew that takes
 the pair's headroom. C1 and C2 followed VDDA at 0.117 V/V, and with Q2 in
-soft saturation that pull on its collector became an offset of 11.5 mV per
-volt of C2 at OUT, about three times that at tt.
+soft saturation that pull on its collector became 1.34 mV/V at OUT, or
+11.5 mV per volt of C2. How far C2 follows VDDA at tt was not measured.
 
 The attempts, each on the extracted netlists in that copy, are listed
 below.
@@ -1101,9 +1103,10 @@ below.
    * - Attempt
      - Result
    * - Follower MPF at 20 um / 16 um instead of 20 um / 8 um
-     - VCAS up 0.11 V and Vce of Q2 0.31 V: 77.4 dB. Every Vce rises by as
-       much, and the start-up's highest Vce was 1.28 V at ff_wcs and -20 C
-       against the 1.4 V row
+     - VCAS up 0.11 V and Vce of Q2 0.31 V: 77.4 dB. The cascode sources
+       would rise by about as much at every corner, where the start-up's
+       highest Vce was already 1.28 V at ff_wcs and -20 C against the 1.4 V
+       row; the start-up bench was not run with it
    * - Cascodes MC1 and MC2 at W/L 8 instead of 4
      - C2 up 0.063 V and Vce of Q2 0.28 V: 73.3 dB
    * - Both

@@ -408,9 +408,10 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - DRC of signoff/pigra_amp.toml; psrr_1k_amp
    * - 44
      - Cbal had C1 on its top plate, so the substrate capacitance of Cm1's
-       bottom plate loaded C2 alone and unbalanced the supply's path into the
-       mirror that Cbal cancels.
-     - Eroding
+       bottom plate would have loaded C2 alone and unbalanced the supply's
+       path into the mirror that Cbal cancels. Not simulated with Cbal drawn
+       that way round.
+     - Caveat
      - Cbal is turned round, VSS on the top plate and C1 on the bottom plate,
        as C2 is on Cm1. The extraction gives 176.8 fF on C1 and 177.5 fF on
        C2 (design notes 2.31).

@@ -31,7 +31,7 @@ ROWS = [
         ("XMOFFN", "nmosHV", 2.0, 0.45, ["VSS", "NB"], "ENB", False),
         ("XMOFFC", "nmosHV", 1.0, 0.45, ["VSS", "VCAS"], "ENB", False),
     ]),
-    # MPB is drawn as MP1 of pigra_amp, two 10 um fingers of 4 um
+    # MPB has MP1's W and L, in two 10 um fingers
     dict(kind="pmosHV", tie="VDDA", devices=[
         ("XMPB",   "pmosHV", 20.0, 4.0, ["VDDA", "NB", "VDDA"], "D", False),
         ("XMOFFD", "pmosHV", 2.0, 0.45, ["VDDA", "D"], "ENH", False),

@@ -286,9 +286,9 @@ every script uses.
   each four 63 um units on one Metal5 plate, drawn alike, and CX is two units. The extraction gives
   176.8 fF on C1 and 177.5 fF on C2 (commit 59820d3).
 - pigra_pass (97 x 71 um): MPASS is twenty 10 um fingers whose drains and sources are joined on 5.6 um
-  bars of Metal3 and Metal4 that end at the OUT and VDDA pins. From the resistance that its own
-  configuration extracts, 5 mA drops about 1.9 mV from the drains to the OUT pin and as much on VDDA,
-  mostly in contacts and vias. G is on Cm2's top plate, so the substrate capacitance of the bottom
+  bars of Metal3 and Metal4 that end at the OUT and VDDA pins. Worked out while it was drawn from the
+  resistance that its own configuration extracts, 5 mA drops about 1.9 mV from the drains to the OUT
+  pin and as much on VDDA, mostly in contacts and vias. G is on Cm2's top plate, so the substrate capacitance of the bottom
   plate falls on GZ. Rz, the four bleed units with end dummies, and the switches sit beside it.
 - pigra_bias, pigra_start and pigra_ls (129 x 126, 118 x 105 and 115 x 54 um): rows of devices with
   Metal2 tracks above and below each row and one Metal3 spine a net, drawn by layout/rows.py from each
