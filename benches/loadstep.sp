@@ -20,6 +20,7 @@ RLOAD out 0 {rload}
 ISTEP out 0 pwl(0 0 20u 0 {20e-6 + edge} 4.9m 50u 4.9m {50e-6 + edge} 0)
 
 .control
+set macro = xdut.xo
 set vce_run = 0
 set ls_up = 20e-6
 set ls_down = 50e-6

@@ -53,6 +53,7 @@ XDUT vdda vddd 0 en trim0 trim1 trim2 out pigra
 .ic v(en)={hold_en} v(trim0)={hold_t0} v(trim1)=0 v(trim2)={vddd}
 
 .control
+set macro = xdut.xo
 set vce_run = 0
 set vout_peak = 0
 save v(out) v(vddd) v(en) v(trim0) v(trim1) v(trim2) v(en_req) v(ready) v(xdut.xo.c1) v(xdut.xo.c2) v(xdut.xo.xcore.e) v(xdut.xo.xcore.e2)

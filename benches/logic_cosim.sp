@@ -90,6 +90,7 @@ XREF vddar vddd 0 enr t0r t1r t2r outr pigra
 .ic v(en)=0 v(trim0)=0 v(trim1)=0 v(trim2)={vddd}
 
 .control
+set macro = xdut.xo
 * XSPICE drops trtol to 1 in a deck with A devices; xtrtol keeps the 7 that
 * every other bench of the macro runs with.
 set xtrtol = 7

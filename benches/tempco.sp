@@ -6,6 +6,7 @@ PIGRA tempco: trimmed output from -20 to 85 C
 .include benches/dcpoint.inc
 
 .control
+set macro = xdut.xo
 set wr_singlescale
 set wr_vecnames
 set vce_run = 0

@@ -465,3 +465,51 @@ sample and code reached by different paths, and by different simulator
 settings, lie up to 0.11 mV apart. Every sign-off run adds 0.1 pS from each
 node to ground (rshunt), without which Newton fails at some mismatch
 samples.
+
+10. Wide-input variant
+======================
+
+pigra_wide runs the macro from an internal rail VPRE of 3.0 V, made from VIN
+of 3.0 to 5.5 V by the pre-regulator pigra_prereg, with the macro's ports and
+VIN in place of VDDA (README, section 6). Two stacked sg13_hv PMOS (MPA on
+the loop's gate GP, MPB on a floating rail VSSH at VIN less about 3.0 V)
+pass the current, an NMOS pair with VCN-gated cascodes compares VPRE / 2.5
+with an npn13G2 reference of about 1.21 V, and a comparator on VPRE drives a
+boost into GA and a shunt on VPRE against overshoot. EN low turns both the
+pre-regulator and the macro off and discharges VPRE.
+
+This is a first cut on transistors. The assembled pre-regulator has no
+converging operating point with EN high yet, so none of the variant's rows
+has been measured and no figure of this section is a result of the
+variant. The figures below come from ngspice benches of each block alone on
+its schematic at tt and 27 C, with ideal stand-ins for the blocks around
+it, outside the repository's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Block figure
+     - Value
+   * - VPRE, VIN 3.1 to 5.5 V, 0.1 to 5.2 mA, ideal load
+     - 2.995 to 3.000 V
+   * - VPRE at VIN 3.0 V, 5.2 mA (dropout)
+     - 2.940 V
+   * - Pre-regulator phase margin with the macro as load, 0.1 to 5 mA,
+       3.3 and 5.5 V
+     - 61.1 deg or more
+   * - PSRR from VIN to VPRE at 5.0 V, 1 kHz and 100 kHz
+     - 94.2 dB and 42.4 dB
+   * - VPRE peak on a VIN step from 3.0 to 5.5 V in 1 us, 5 mA, the
+       macro as load
+     - 3.45 V
+   * - VREFP over tt, ss and ff, -20 to 85 C, VIN 3.0 to 5.5 V (before
+       its filter was reduced to a light RC)
+     - 1.2076 to 1.2207 V
+   * - VIN - VSSH at DC, tt 27, ss -20 and ff 85 C, VIN 3.3 to 5.5 V
+     - 2.80 to 3.07 V
+
+The floating rail follows a rising VIN too slowly (VIN - VSSH reached
+4.65 V on a 1 us step in its own bench), and the reference is not filtered
+inside the band. Both stand on the pending list with the operating point of
+the whole.

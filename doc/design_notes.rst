@@ -1120,6 +1120,218 @@ fast and 3.0 V 61.1 degrees with 52.6 degrees at no load, and the
 start-up's highest Vce at ff_wcs and -20 C 1.319 V against 1.281 V
 before.
 
+2.34 Start-up with mismatch at ff_wcs
+-------------------------------------
+
+A review of commit 048242f ran the start-up bench at ff with wcs
+resistors and capacitors, bcs HBT, 3.6 V and -20 C with 6 mismatch
+samples. Sample 5 stopped ngspice with "timestep too small" at 5.014 us
+on the core's Q2 unit x108, and the nominal run and the other samples
+peaked at 1.559 to 1.578 V, where the sign-off corners peak at 1.50 V.
+Both were reproduced in a worktree of 048242f with ``signoff sim
+build/crossings.toml startup --corner ff_wcs --at temp=-20 --samples 6``.
+
+The stop is numerical. In a copy of sample 5's run folder the first
+transient went through with trapezoidal integration in place of gear
+(peak 1.5697 V), and with the EN input's edge at 300 ns in place of 50 ns
+(1.5693 V), but stopped again at 5.014 us with the time step capped at
+5 ns. Gear's second-order step does not converge at the sharp EN edge
+with the schematic blocks and the kit inverter's SPICE. With the blocks
+drawn and the inverter extracted (commit cd3d880) the same samples ran
+to the end, and on commit 1536d72 so did all six.
+
+The peak comes from the dead band of section 2.18, which this crossing
+still shows at 0.1 mA. G stays at VDDA until about 27 us, while VB sinks
+to 0.5 V. Once the second stage releases G, OUT slews up at about
+0.6 V/us with the pair still far from balance, and it passes 1.5 V before
+the pair turns G back. OUT then falls to about 0.75 V, and the kick and
+the soft start bring it to its final value by 50 us. The peak is the slew
+rate times the pair's turn-around time. A rerun of the 0.1 mA case with
+the inner nodes saved gave the turn at 30.5 us on 048242f and at 30.0 us
+on 1536d72. The peaks of the nominal run and samples 1 to 5 were 1.537 to
+1.556 V on cd3d880 (blocks drawn) and 1.500 to 1.525 V with six samples
+on 1536d72, after the cascodes went to W/L 8 (section 2.33). Every run met
+the start-up rows, with a highest Vce of 1.314 to 1.319 V. The dead band
+itself was not changed, so the rise at this crossing is still not
+monotonic. ``make crossings`` now runs this case beside the crossings and
+fails on a run that stops.
+
+2.35 Pre-regulator loop
+-----------------------
+
+The pre-amplifier and the pass pair were designed together in ngspice
+benches on their schematics, with ideal VSSH (VIN less 3.0 V), VCN and
+VREFP sources and a current sink or the macro's schematic as the load. The
+failures met there are listed below, each with its fix in the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure
+     - Cause and fix
+   * - Up to 4.6 V across MPA or a cascode at -20 C with EN low
+     - M, the limiter node and the cascode sources floated on leakage.
+       Keeper pairs of 0.24 uA (VIN in, VSSH out) hold them near VSSH +
+       0.5 V, and each tail has its own enable switch.
+   * - PSRR from VIN to VPRE at 100 kHz of 12 dB
+     - GA follows VIN while Cm's other plate is quiet, so the loop had to
+       supply Cm's current. Cbal (3 pF) on the diode side's cascode source
+       returns it through the mirror: 35 to 48 dB.
+   * - Phase margin of 11 to 30 degrees with Cm on the cascode source
+     - The cascode's gm is too low against MPA's. Cm went back to a plain
+       Miller capacitor on GA.
+   * - 3.64 V across MPB at start-up with its well on VIN
+     - Body effect. The well is on M.
+   * - VPRE to 4.84 V on a VIN step out of dropout
+     - GA slewed at the tail current (the review's finding 43). A
+       comparator on VPRE drives an 80 uA boost into GA above about 3.2 V,
+       and a shunt sinks 5.5 mA above about 3.35 V (typical).
+   * - A 0.65 us limit cycle at 0.1 mA, ss, -20 C
+     - The boost pulled GA fully to VIN and the under-voltage boost
+       answered. A diode in series with the boost and a weaker down boost.
+   * - Start-up of 4 to 6 us
+     - The tail alone slewed GA down from VIN. An inverter on ENH_N pulls
+       d2 down until VPRE passes 1.5 V.
+
+2.36 Pre-regulator reference
+----------------------------
+
+The first cut filtered VRAW through a MOS resistor of about 1.7 GOhm into
+15 pF (a 6 Hz corner), with a precharge follower behind a timer window. It
+left the top devices of the VIN mirror floating while disabled (5.3 V
+across one at ss, -20 C, EN low, 5.5 V), and its timer could expire before
+a VIN ramp had brought the core up. The second cut tied those nodes to
+VSSH while disabled, which held every device within 3.14 V at DC, and
+replaced the timer by a comparator window with latches. Its DC operating
+point was then not unique, and the assembled pre-regulator did not
+converge: with the precharge section removed from a copy, the same
+operating point converged at once. The cell in the repository keeps the
+second cut's core, start-up and holds and ends in a light RC (about
+300 kOhm and 1 pF). VREFP is then not filtered inside the band, and the
+plan's 0.1 uV/rtHz above 1 kHz is not met; the noise bench holds the
+result at OUT.
+
+2.37 Floating rail VSSH
+-----------------------
+
+Four designs of pigra_pre_rail were tried in ngspice benches of the cell
+alone with 5 pF on VSSH, VIN ramps of 1 and 10 us from 0 to 5.5 V and
+steps between 3.0 and 5.5 V in 1 us. None met every transient check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Design
+     - Result at tt, 27 C
+   * - A Brokaw-type chain with a shunt PMOS under an error node, an
+       adaptive sink and a capacitively triggered pull-down
+     - Drop within 3.02 to 3.04 V at DC at every corner. VIN - VSSH reached
+       3.62 V on the 1 us ramp and 3.66 V on the step up, took 4.7 us to
+       settle after the step down, and the starved chain left the shunt on
+       for 15 us after a ramp.
+   * - The chain on its own bottom node with class-AB drive
+     - Rising steps within 3.19 V, but the chain wound up at power-up and
+       one variant latched VSSH at 0 V with VIN at 5.5 V.
+   * - Three PMOS diodes near their zero-TC point, a sink referenced to the
+       drop, and the capacitively triggered pull-down (the cell kept)
+     - Drop 2.80 to 3.07 V at DC over tt 27, ss -20 and ff 85 C for VIN
+       3.3 to 5.5 V, 1.23 uA at 5.5 V. The string supplies only about
+       2.5 uA on a rising VIN, so VIN - VSSH reached 4.06 V (1 us ramp) and
+       4.65 V (step up), and a step down left it below 2.6 V for 0.65 us.
+       Pushed current of 0.55 uA folded it into a second state with VSSH
+       near VIN.
+   * - The same with threshold pull-up and pull-down devices
+     - The step up within 3.75 V and the fold gone, but 2.84 uA at ff, 85 C,
+       and the assembled variant no longer converged at VIN 3.0 V.
+
+The third design is in the repository with one addition: about 20 MOhm
+from VSSH to VSS, which removes the folded state that the operating point
+found beside the level shifter. Its transient failures stand on the
+pending list.
+
+2.38 Enable level shifter of the variant
+----------------------------------------
+
+The first cut of pigra_pre_ls converged in its own bench only with
+trapezoidal integration and reltol 1e-3, a floating switch node pumped to
+4.46 V and stayed there at DC after VIN steps, and removing VDDD with EN
+still driven left ENB_P at 3.5 V with 28 uA of contention. The cell in the
+repository is a rewrite in hv devices only: a cross-coupled PMOS latch on VIN
+whose sides are pulled down through a PMOS gated at VSSH, an NMOS cascode on
+VCN and a switch on EN, with current-limited outputs and a detector of an
+absent VDDD (a node pulled down by an NMOS on VDDD and up from VCN by a few
+nA, with a capacitive kick from a falling VDDD). Its bench held every output
+state and every device within 3.57 V over the VIN steps and ramps, EN
+toggles and VDDD falling, at tt 27, ss -20 and ff 85 C. One case stops
+ngspice: VDDD cycled from 0 to 1.2 V and back at VIN 5.5 V ends in timestep
+too small at node vssh under gear and reltol 1e-4 (it passes with a 3 ns
+step cap or trapezoidal integration). The failures met on the way were a
+latch held low by a tie that was too strong, output pull-downs that
+crowbarred 55 to 66 uA into a soft VSSH, cascodes at 3.4 to 3.6 V whatever
+their width (their switch currents are now limited), and a detector with
+positive feedback whose operating point was metastable.
+
+2.39 Operating point of the assembled variant
+---------------------------------------------
+
+Each block's operating point converged in its own bench, but the assembled
+variant's did not. An ngspice deck in a scratch folder (the macro's
+schematics, the five pre-regulator cells, pigra_prereg and pigra_wide, trim
+code 4, 1 mA, tt, 27 C, VIN 3.0 to 5.5 V) was taken apart block by block.
+Every case below ran Newton from the deck's nodesets, then gmin and source
+stepping, then ngspice's transient fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Blocks as cells, the rest as stand-ins
+     - Result
+   * - Rail, amplifier, pass, macro; ideal level shifter and reference
+     - Converged at every VIN: VPRE 2.987 V at 3.0 V and 3.020 V above,
+       OUT 1.50154 V
+   * - Level shifter and reference too, rail replaced by fixed VSSH and VCN
+       sources at VIN 4.2 V
+     - Converged with EN high and low: VPRE 3.029 V, VREFP 1.2116 V; under
+       1 nA from the VCN source
+   * - Reference (first cut, with its timer-window precharge), amplifier
+       and pass, with ideal VSSH, VCN and enables
+     - Failed; converged with the precharge section removed from a copy.
+       The second cut's latch window failed the same way
+   * - Every block as a cell
+     - Failed with EN high at every VIN tried. The 200 us transient
+       fallback took 4 minutes 40 seconds of CPU and ended with VSSH at
+       2.8 V, VCN at 0.9 V and VREFP at 0 at VIN 4.2 V
+
+The rail is the block that the others cannot converge against. Its sink
+followed the drop, so it had a second state with VSSH near VIN and every
+branch off, which the level shifter's presence let Newton find (VSSH 3.87 V,
+VCN 0.01 V at VIN 4.2 V in a deck of the two alone). About 20 MOhm from
+VSSH to VSS removed that state in the two-block deck, and the assembled
+deck still failed. A rail with a resistor sink and VCN fed from VIN through
+10 MOhm converged with EN low but not with EN high. With nodesets on every
+node of the variant, taken from the converged deck with fixed VSSH and VCN,
+that rail converged at the same VIN (4.2 V: VPRE 3.031 V, OUT 1.50154 V),
+but not at 3.0 or 5.5 V, nor with nodesets on the pre-regulator's nodes
+alone. The macro's nodes are extracted in the sign-off runs, so such a list
+could not be carried into the benches. The runs of
+signoff/pigra_wide.toml therefore end in the fallback's state, which is not
+a result, and make signoff leaves that configuration out.
+
+2.40 The macro's level shifter on a fast VPRE ramp
+--------------------------------------------------
+
+In the scratch deck above, with the ideal level shifter and reference, VIN
+ramping from 0 to 5.5 V in 1 us with EN high brings VPRE up in dropout, so
+the macro's VDDA rises about as fast. The middle node of pigra_ls's bleed
+chain (eight sg13_hv_pmos of 0.3 um by 20 um in series) went to -1.7 V while
+VDDA was at 3.3 V, and the highest |VDS| in the chain read 6.6 V. A
+floating node between long channels pumped by the quasi-static PSP model
+is the likely cause; it was not examined further, and OUT rose to 2.0 V in
+the same run. A soft start of VPRE would slow the macro's supply.
+
 3. Crossings outside CI
 =======================
 

@@ -20,7 +20,10 @@ clean clone, read the configurations and the pending list, reran the failing
 cases by hand and added findings 31 to 33. Findings 34 to 39 were met in the
 gate-level runs and in the trim bench at the passive crossings, and findings
 43 to 52 while the five other blocks were drawn and the crossings were run
-again; they were not reviewed by others. The table in section 2 keeps each
+again; they were not reviewed by others. Findings 53 to 57 carry the
+review of the wide-input variant's plan (its findings 43 to 47), and 58 to
+60 were met while its first cut was built; none of them was reviewed by
+others. The table in section 2 keeps each
 finding with its failing case, its severity, the fix or the reason for none, and
 the bench or run of this project that covers it. The fixes ease no limit of the
 PIGRA specification.
@@ -477,3 +480,78 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Cascodes MC1 and MC2 at W/L 8, which raise C1 and C2 by 63 mV
        without raising VCAS (design notes 2.33).
      - make crossings, sf at 3.0 V and both temperature ends
+   * - 53
+     - The plan's finding 43: VIN stepping from 3.0 to 5.5 V in 1 us out of
+       dropout drives VPRE to 3.7 to 5 V while GA slews on the tail current.
+     - Blocking
+     - pigra_pre_amp has a comparator on VPRE that drives an 80 uA boost into
+       GA above about 3.2 V, with a diode in series so MPA keeps a light
+       load. In the amplifier's own bench with the macro's schematic as the
+       load (tt, 27 C, ideal VSSH) VPRE peaked at 3.45 V and was back at
+       2.9 V 0.85 us after the falling step (design notes 2.35).
+     - vin_stress bench (vpre_max_v, vpre_recover_us, mos_v_max_v), which
+       does not run yet (finding 58)
+   * - 54
+     - The plan's finding 44: NMOS cascodes gated near 2 V see 3.45 to 4.0 V
+       at 5.5 V, fast and hot.
+     - Blocking
+     - The cascodes are gated at VCN, about VSSH + 0.5 V with a 1.5 V floor,
+       and GA is held at VSSH + 0.6 V or more. The highest |VDS| of the
+       amplifier and pass cells in their own benches was 3.06 V at DC and
+       3.58 V in transients (MC2, ss, -20 C, EN rising at 5.5 V).
+     - mos_v_dc_max_v and mos_v_max_v of every wide bench, which do not run
+       yet (finding 58)
+   * - 55
+     - The plan's finding 45: a diode-stack VSSH drifts 0.8 V over
+       temperature and lags a falling VIN.
+     - Blocking
+     - pigra_pre_rail uses three PMOS diodes near their zero-TC point with a
+       sink that follows rhigh, 2.80 to 3.07 V over tt 27, ss -20 and ff
+       85 C for VIN 3.3 to 5.5 V, and a capacitively triggered pull-down for
+       a falling VIN. Its rising edges are still too slow (VIN - VSSH to
+       4.65 V on a 1 us step) and a falling step leaves it below 2.6 V for
+       0.65 us (design notes 2.37).
+     - Open: signoff/pending (pigra_pre_rail)
+   * - 56
+     - The plan's finding 46: a 5 to 0.1 mA release in 100 ns overshoots
+       VPRE by 0.24 to 0.40 V.
+     - Blocking
+     - A shunt in pigra_pre_amp sinks 5.5 mA above about 3.35 V (typical)
+       with no static current. In the amplifier's own bench the release
+       peaked at 3.42 V (tt), 3.39 V (ss, -20 C) and 3.44 V (ff, 85 C).
+     - vin_stress bench (load release), which does not run yet (finding 58)
+   * - 57
+     - The plan's finding 47: the reference's filter recharges at every
+       enable, and 1 uV/rtHz at VREFP would add 46 uVrms at OUT.
+     - Eroding
+     - Two precharge designs made the operating point non-unique, so the
+       reference ends in a light RC (about 500 kHz) and is within 1% once
+       its core has settled. The plan's 0.1 uV/rtHz above 1 kHz is not met
+       (design notes 2.36).
+     - Open: signoff/pending (pigra_pre_ref); the noise and start-up benches
+       of the variant, which do not run yet
+   * - 58
+     - The assembled pre-regulator has no converging operating point with EN
+       high, although each of its blocks converges alone, and ngspice's
+       transient fallback ends in a wrong state after about 5 minutes of
+       CPU.
+     - Blocking
+     - None yet. The rail is the block that the others cannot converge
+       against; 20 MOhm from VSSH to VSS removed one false state (design
+       notes 2.39). signoff/pigra_wide.toml is left out of make signoff.
+     - Open: signoff/pending (pigra_wide)
+   * - 59
+     - A 1 us VIN ramp from 0 with EN high brings VPRE up in dropout about
+       as fast, and the macro's level-shifter bleed chain then reads 6.6 V
+       across one of its long PMOS, and OUT rises to 2.0 V (scratch deck,
+       ideal level shifter and reference).
+     - Caveat
+     - None yet; a soft start of VPRE is the likely remedy (design notes
+       2.40).
+     - vin_stress bench, which does not run yet (finding 58)
+   * - 60
+     - The variant's level shifter stops ngspice when VDDD is cycled at VIN
+       5.5 V under gear integration and reltol 1e-4.
+     - Caveat
+     - None yet (design notes 2.38).
+     - Open: signoff/pending (pigra_pre_ls)

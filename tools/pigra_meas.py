@@ -11,12 +11,17 @@ import re
 import sys
 from bisect import bisect_left
 
+import pigra_stress
+
 NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NOMINAL_OUT = 1.5
 CASE        = re.compile(r"[a-z0-9_]+")
 LOOP_FILE   = re.compile(r"loop_([a-z0-9]+)_([a-z0-9]+)\.dat")
 NO_LOAD     = re.compile(r"0+[a-z]*")
 LEVEL       = 0.5
+WIDE_FLOOR  = 2.9
+WIDE_HIGH   = 5.5
+WIDE_LOW    = 3.0
 FLAT_LIMIT  = 1e-12
 
 
@@ -352,12 +357,61 @@ def bench_regulation(directory):
     return figures
 
 
+def bench_wide(directory):
+    """Device voltages and VPRE over every analysis that the deck wrote to stress.raw."""
+    netlist = os.path.join(directory, "run.sp")
+    path = os.path.join(directory, "stress.raw")
+    devices = measured(netlist, pigra_stress.flat_devices, netlist, pigra_stress.MOS)
+    bipolars = measured(netlist, pigra_stress.flat_devices, netlist, pigra_stress.NPN)
+    plots = measured(path, pigra_stress.read_raw, path)
+    highest, highest_dc, device, pair = measured(path, pigra_stress.stress, devices, plots)
+    junction = measured(path, pigra_stress.stress, devices, plots, pigra_stress.JUNCTIONS)
+    vce, bipolar = measured(path, pigra_stress.highest_difference, bipolars, plots, "c", "e")
+    rail = measured(netlist, pigra_stress.rail_node, devices, "vpre")
+    rail_max, rail_dc_min, rail_dc_max = measured(path, pigra_stress.rail_extremes, plots, rail)
+    print(f"highest MOS voltage: {pair} of {device}", file=sys.stderr)
+    print(f"highest npn13G2 Vce: {bipolar}", file=sys.stderr)
+
+    figures = [
+        ("mos_v_max_v",    highest),
+        ("mos_v_dc_max_v", highest_dc),
+        ("mos_vjb_max_v",  junction[0]),
+        ("vce_max_v",      vce),
+        ("vpre_max_v",     rail_max),
+        ("vpre_dc_min_v",  rail_dc_min),
+        ("vpre_dc_max_v",  rail_dc_max),
+    ]
+
+    rises = []
+    recoveries = []
+    for name, vectors in plots:
+        if name != pigra_stress.TRAN_PLOT:
+            continue
+        times = vectors["time"]
+        supply = pigra_stress.node_wave(vectors, "vdda", path)
+        wave = pigra_stress.node_wave(vectors, rail, path)
+        if "v(en)" in vectors and "v(vddd)" in vectors:
+            level = 0.5 * max(vectors["v(vddd)"])
+            rise = measured(path, pigra_stress.rise_time, times, wave, vectors["v(en)"], level)
+            if rise is not None:
+                rises.append(rise)
+        recovery = measured(path, pigra_stress.recovery_time, times, supply, wave, WIDE_FLOOR, WIDE_HIGH, WIDE_LOW)
+        if recovery is not None:
+            recoveries.append(recovery)
+    if rises:
+        figures.append(("vpre_rise_us", max(rises) * 1e6))
+    if recoveries:
+        figures.append(("vpre_recover_us", max(recoveries) * 1e6))
+    return figures
+
+
 BENCHES = {
     "regulation": bench_regulation,
     "tempco":   bench_tempco,
     "startup":  bench_startup,
     "loadstep": bench_loadstep,
     "loop":     bench_loop,
+    "wide":     bench_wide,
 }
 
 

@@ -229,6 +229,7 @@ def read_echo(output, name):
 
 FIT_CONTROL = """
 .control
+set macro = xdut.xo
 set wr_singlescale
 set wr_vecnames
 set vce_run = 0
@@ -266,6 +267,7 @@ wrdata fit_start.dat v(out)
 
 COMPARE_CONTROL = """
 .control
+set macro = xdut.xo
 set wr_singlescale
 set wr_vecnames
 set vce_run = 0

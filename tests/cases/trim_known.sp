@@ -47,6 +47,7 @@ XDUT vdd fake_top
 VDD vdd 0 3.3
 
 .control
+set macro = xdut.xo
 set vce_run = 0
 source benches/lib/trim_search.ctl
 op

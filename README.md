@@ -9,7 +9,8 @@ the output to 1.5 V on each part.
 Every block is a hand-written SPICE subcircuit simulated in ngspice on the kit's models. All six
 analog blocks are drawn by short KLayout scripts from the kit's cells, pass the kit's DRC and LVS, and
 every row of the macro is simulated with their extracted netlists. The routing between the blocks is
-not drawn yet, and its capacitance is estimated.
+not drawn yet, and its capacitance is estimated. A wide-input variant, the macro behind a pre-regulator
+from VIN of 3.0 to 5.5 V, is a first cut on transistors that does not run yet (section 6).
 
 ## 1. Block diagram
 
@@ -158,7 +159,7 @@ The two commands below do all the set-up on a fresh machine with the kit and the
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs every bench at the typical corner and prints the table of rows |
+| `make typical` | runs every bench once at the typical corner, side by side on every core, without mismatch samples, and prints the table of rows |
 | `make test` | checks the generated core netlist and runs the project's own tests |
 
 Further targets are listed below. `.ci/run` installs what it uses, runs the build, `make test`,
@@ -168,7 +169,8 @@ Further targets are listed below. `.ci/run` installs what it uses, runs the buil
 |---|---|
 | `make layout` | draws the six analog blocks, extracts pigra_core and writes the netlist of it that the benches simulate |
 | `make rules` | measures LU.b and the wide-metal spacing on every drawn block with tools/pigra_rules.py |
-| `make signoff` | runs `signoff run` on every configuration in signoff/ (the macro and the six drawn blocks) side by side, as CI does |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ (the macro and the six drawn blocks) side by side, as CI does, except the wide-input variant's |
+| `make wide` | runs the wide-input variant's benches at the typical corner (section 6) |
 | `make crossings` | runs every bench at the corner crossings and the MOS skews sf and fs outside CI, and lists the missed rows |
 | `make loadstep` | runs 0.1 to 5 mA load steps at 47, 100 and 220 pF with edges from 5 us to 100 ns at the three corners outside CI |
 | `make trim300` | runs the trim bench with 300 mismatch samples outside CI and prints the code histogram, the error after trim and the DC points' largest move |
@@ -235,6 +237,12 @@ within 0.068 % of its final value 50 us after enable. The rise is not monotonic:
 1 us after enable, before VB's filtered copy has caught up, and OUT can bump to 0.8 V before the soft
 start pulls it back. On a load release from 5 to 0.1 mA with 100 ns edges the output rises to 1.93 to
 2.15 V (section 5.2), above the 1.65 V that start-up is held to; this is on the pending list.
+
+At ff with wcs passives, 3.6 V and -20 C the 0.1 mA enable still shows the dead band of
+doc/design_notes.rst (section 2.18): OUT leaves it near 27 us with a spike, which peaked at 1.500 to
+1.525 V over the nominal run and six mismatch samples with the circuits of commit 1536d72 (`signoff sim` of the start-up
+bench), against 1.559 to 1.578 V on commit 048242f, where one sample stopped ngspice at the EN edge (section
+2.34 gives both causes). `make crossings` runs that case beside the crossings.
 
 `make crossings` (doc/design_notes.rst, section 3) was run on commit 7cbf898 with every block drawn, at
 the four crossings and the MOS skews sf and fs at 3.0 V and both temperature ends. Every row was met
@@ -329,14 +337,74 @@ with a PTAT trim term, and reads its parameters from a file per corner. The mode
 transistor sweep (model_agreement). The datasheet, doc/datasheet.rst, gives the equation and the fitted
 parameters.
 
-## 6. Files
+## 6. Wide-input variant
+
+pigra_wide runs the unchanged macro from an internal rail VPRE of 3.0 V, made from VIN of 3.0 to 5.5 V
+by a pre-regulator with its own reference, pigra_prereg. Above about 3.1 V of VIN the two supply
+rejections add; between 3.0 and 3.1 V the pre-regulator is in dropout and VPRE follows VIN less at most
+100 mV at 5.2 mA. The kit has no drain-extended device, so the VIN-side devices take their lowest gate
+level from a floating rail VSSH at VIN less about 3.0 V, and every stacked sg13_hv device is held to
+3.3 V at DC and 3.6 V in transients.
+
+```
+VIN ──┬────────────┬──────────────┬─────────────────┐
+    MPA (GP)     pigra_pre_rail  pigra_pre_ls      pigra_pre_amp: NMOS pair on VFB and VREFP,
+      │ M          VSSH, VCN       EN to ENH_P..   VCN cascodes, PMOS mirror on VIN drives GA,
+    MPB (VSSH)                                     Cm from VPRE, boost, shunt, start-up pull-down
+      │                                            pigra_pre_ref: npn13G2 core, VREFP 1.21 V
+VPRE ─┴── CPRE 92 pF ── RP1/RP2 (VFB) ── pigra (VDDA = VPRE) ── OUT
+```
+
+The variant has the macro's ports with VIN in place of VDDA.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 3.0 to 5.5 V | input supply |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of EN and TRIM |
+| VSS | ground | 0 V | common ground and substrate |
+| EN | input | VDDD logic | high enables the pre-regulator and the macro; low turns both off and discharges VPRE and OUT |
+| TRIM0 to TRIM2 | input | VDDD logic | the macro's trim code |
+| OUT | output | 1.5 V | 0.1 to 5 mA into 100 pF |
+
+The variant is a first cut on transistors that does not run yet. Each of its blocks below was designed
+in an ngspice bench of its own on its schematic, with ideal stand-ins for the others, outside the
+repository's benches. Assembled, the pre-regulator finds no operating point with EN high: Newton, gmin
+and source stepping fail from VIN 3.0 to 5.5 V, and ngspice's transient fallback ends in a wrong state
+(VSSH 2.8 V, VREFP 0 at VIN 4.2 V). With ideal stand-ins for the level shifter and the reference, the
+same netlist converged at every VIN, with VPRE 2.987 V at 3.0 V and 3.020 V above and OUT at
+1.50154 V at trim code 4 (doc/design_notes.rst, section 2.39). No locked row of the variant has been
+measured, and signoff/pigra_wide.toml is left out of `make signoff`. The table below gives each block's
+state.
+
+| Cell | Contents | State |
+|---|---|---|
+| pigra_pre_rail | three PMOS diodes from VIN to VSSH, sink, falling-VIN pull-down, VCN | DC within 2.80 to 3.07 V; rising edges too slow (pending) |
+| pigra_pre_ls | VIN-domain latch with VSSH clamps and VCN cascodes, VDDD-absent detector | every case of its bench met but one that stops ngspice (pending) |
+| pigra_pre_ref | npn13G2 core of 5 and 40 units, VREFP about 1.21 V, light RC | unfiltered in the band (pending) |
+| pigra_pre_amp | pair, cascodes, mirror, Cm, over-voltage boost, shunt, start-up pull-down | its bench's targets met with ideal VSSH |
+| pigra_pre_pass | MPA 1200 um, MPB 1000 um, divider, CPRE, keepers, discharge | its bench's targets met with ideal VSSH |
+| pigra_prereg, pigra_wide | the blocks wired, with estimated wire loads | no operating point yet |
+
+signoff/pigra_wide.toml includes the variant's locked table and adds its own rows: VPRE's range at the DC
+points of the regulation bench, its start-up time and its recovery after a falling VIN step, PSRR from
+VIN at 5.0 and 5.5 V, the current with EN low, and on every bench VPRE's highest value and the highest
+|VGS|, |VGD|, |VGB| or |VDS| of any MOS over the run and at its DC points. The benches are in
+benches/wide/: the macro's benches with VIN as the driven supply through 0.5 Ohm, loop_pre (the
+pre-regulator's loop broken at its pass gate) and vin_stress (VIN ramps and steps, EN at 5.5 V and a
+load release). Each writes its analyses to stress.raw, from which tools/pigra_stress.py takes the
+device voltages. `make wide` runs them at the typical corner; until the operating point converges,
+each operating point takes about 5 minutes of CPU in the transient fallback, and the figures are the
+fallback's, not results.
+
+## 7. Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block; pigra_core.spice is written by cells/gen_core.py |
 | layout/ | one drawing script a block, their shared calls (shapes.py, and rows.py for the three small blocks) and the script that prepares the core's extracted netlist |
-| benches/ | ngspice decks, the shared harness and control scripts |
+| benches/ | ngspice decks, the shared harness and control scripts; benches/wide/ holds the wide-input variant's decks |
 | tools/pigra_meas.py | measurements that the benches' post scripts print |
+| tools/pigra_stress.py | device terminal voltages, npn13G2 Vce and VPRE from the wide benches' raw files |
 | tools/pigra_rules.py | the own LU.b and wide-metal spacing measurement |
 | tools/plot_datasheet.py, tools/plot_layout.py | datasheet figures and the layout plot |
 | tools/datasheet_table.py | the datasheet's row and model tables from a sign-off run |
