@@ -507,6 +507,7 @@ it, outside the repository's benches.
        its filter was reduced to a light RC)
      - 1.2076 to 1.2207 V
    * - VIN - VSSH at DC, tt 27, ss -20 and ff 85 C, VIN 3.3 to 5.5 V
+       (before the rail's 20 MOhm floor sink was added)
      - 2.80 to 3.07 V
 
 The floating rail follows a rising VIN too slowly (VIN - VSSH reached

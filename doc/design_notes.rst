@@ -1215,7 +1215,7 @@ result at OUT.
 2.37 Floating rail VSSH
 -----------------------
 
-Four designs of pigra_pre_rail were tried in ngspice benches of the cell
+Five designs of pigra_pre_rail were tried in ngspice benches of the cell
 alone with 5 pF on VSSH, VIN ramps of 1 and 10 us from 0 to 5.5 V and
 steps between 3.0 and 5.5 V in 1 us. None met every transient check.
 
@@ -1245,6 +1245,13 @@ steps between 3.0 and 5.5 V in 1 us. None met every transient check.
    * - The same with threshold pull-up and pull-down devices
      - The step up within 3.75 V and the fold gone, but 2.84 uA at ff, 85 C,
        and the assembled variant no longer converged at VIN 3.0 V.
+   * - The same string with a 3 MOhm resistor as the sink, VCN fed from VIN
+       through 10 MOhm, no npn13G2
+     - Its own devices within 2.82 V in every transient, but VIN - VSSH
+       reached 4.17 V (1 us ramp) and 4.26 V (step up), and at VIN 3.0 V the
+       string's smaller current left VSSH at 0.62 V. In the assembled deck
+       the transient fallback reached the right state at VIN 5.5 V (VPRE
+       3.036 V, OUT 1.50165 V) and stopped on a time step at 3.0 and 4.2 V.
 
 The third design is in the repository with one addition: about 20 MOhm
 from VSSH to VSS, which removes the folded state that the operating point
@@ -1289,7 +1296,8 @@ stepping, then ngspice's transient fallback.
 
    * - Blocks as cells, the rest as stand-ins
      - Result
-   * - Rail, amplifier, pass, macro; ideal level shifter and reference
+   * - Rail (before its floor sink), amplifier, pass, macro; ideal level
+       shifter and reference (VREFP 1.208 V)
      - Converged at every VIN: VPRE 2.987 V at 3.0 V and 3.020 V above,
        OUT 1.50154 V
    * - Level shifter and reference too, rail replaced by fixed VSSH and VCN
@@ -1305,7 +1313,11 @@ stepping, then ngspice's transient fallback.
        fallback took 4 minutes 40 seconds of CPU and ended with VSSH at
        2.8 V, VCN at 0.9 V and VREFP at 0 at VIN 4.2 V
 
-The rail is the block that the others cannot converge against. Its sink
+The fallback powers the circuit up in one step with EN high, so its end
+state also suggests a false state of the assembled pre-regulator at power-up
+(VSSH near 2.8 V holding VCN and the reference's cascodes off); that was not
+examined further. The rail is the block that the others cannot converge
+against. Its sink
 followed the drop, so it had a second state with VSSH near VIN and every
 branch off, which the level shifter's presence let Newton find (VSSH 3.87 V,
 VCN 0.01 V at VIN 4.2 V in a deck of the two alone). About 20 MOhm from
@@ -1316,7 +1328,10 @@ node of the variant, taken from the converged deck with fixed VSSH and VCN,
 that rail converged at the same VIN (4.2 V: VPRE 3.031 V, OUT 1.50154 V),
 but not at 3.0 or 5.5 V, nor with nodesets on the pre-regulator's nodes
 alone. The macro's nodes are extracted in the sign-off runs, so such a list
-could not be carried into the benches. The runs of
+could not be carried into the benches. The kept rail with VCN fed from VIN
+and without its npn13G2 clamp did not converge either, and its fallback
+stopped on a time step at the reference's Q1 or ended with VSSH at 1.46 V
+at VIN 3.3 V. The runs of
 signoff/pigra_wide.toml therefore end in the fallback's state, which is not
 a result, and make signoff leaves that configuration out.
 

@@ -507,7 +507,8 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - Blocking
      - pigra_pre_rail uses three PMOS diodes near their zero-TC point with a
        sink that follows rhigh, 2.80 to 3.07 V over tt 27, ss -20 and ff
-       85 C for VIN 3.3 to 5.5 V, and a capacitively triggered pull-down for
+       85 C for VIN 3.3 to 5.5 V in its own bench before a 20 MOhm floor
+       sink was added, and a capacitively triggered pull-down for
        a falling VIN. Its rising edges are still too slow (VIN - VSSH to
        4.65 V on a 1 us step) and a falling step leaves it below 2.6 V for
        0.65 us (design notes 2.37).

@@ -370,18 +370,19 @@ The variant is a first cut on transistors that does not run yet. Each of its blo
 in an ngspice bench of its own on its schematic, with ideal stand-ins for the others, outside the
 repository's benches. Assembled, the pre-regulator finds no operating point with EN high: Newton, gmin
 and source stepping fail from VIN 3.0 to 5.5 V, and ngspice's transient fallback ends in a wrong state
-(VSSH 2.8 V, VREFP 0 at VIN 4.2 V). With ideal stand-ins for the level shifter and the reference, the
-same netlist converged at every VIN, with VPRE 2.987 V at 3.0 V and 3.020 V above and OUT at
-1.50154 V at trim code 4 (doc/design_notes.rst, section 2.39). No locked row of the variant has been
+(VSSH 2.8 V, VREFP 0 at VIN 4.2 V). With ideal stand-ins for the level shifter and the reference
+(VREFP 1.208 V) and the rail as it was before its floor sink, the rest converged at every VIN, with VPRE
+2.987 V at 3.0 V and 3.020 V above and OUT at 1.50154 V at trim code 4 (doc/design_notes.rst, section
+2.39). No locked row of the variant has been
 measured, and signoff/pigra_wide.toml is left out of `make signoff`. The table below gives each block's
 state.
 
 | Cell | Contents | State |
 |---|---|---|
-| pigra_pre_rail | three PMOS diodes from VIN to VSSH, sink, falling-VIN pull-down, VCN | DC within 2.80 to 3.07 V; rising edges too slow (pending) |
+| pigra_pre_rail | three PMOS diodes from VIN to VSSH, sink, falling-VIN pull-down, VCN | DC within 2.80 to 3.07 V before its 20 MOhm floor sink was added; rising edges too slow (pending) |
 | pigra_pre_ls | VIN-domain latch with VSSH clamps and VCN cascodes, VDDD-absent detector | every case of its bench met but one that stops ngspice (pending) |
 | pigra_pre_ref | npn13G2 core of 5 and 40 units, VREFP about 1.21 V, light RC | unfiltered in the band (pending) |
-| pigra_pre_amp | pair, cascodes, mirror, Cm, over-voltage boost, shunt, start-up pull-down | its bench's targets met with ideal VSSH |
+| pigra_pre_amp | pair, cascodes, mirror, Cm, over-voltage boost, shunt, start-up pull-down | its bench's targets met with ideal VSSH, devices within 3.58 V in transients |
 | pigra_pre_pass | MPA 1200 um, MPB 1000 um, divider, CPRE, keepers, discharge | its bench's targets met with ideal VSSH |
 | pigra_prereg, pigra_wide | the blocks wired, with estimated wire loads | no operating point yet |
 
