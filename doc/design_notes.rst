@@ -1184,7 +1184,7 @@ failures met there are listed below, each with its fix in the cells.
    * - 3.64 V across MPB at start-up with its well on VIN
      - Body effect. The well is on M.
    * - VPRE to 4.84 V on a VIN step out of dropout
-     - GA slewed at the tail current (the review's finding 43). A
+     - GA slewed at the tail current (the plan review's finding 43). A
        comparator on VPRE drives an 80 uA boost into GA above about 3.2 V,
        and a shunt sinks 5.5 mA above about 3.35 V (typical).
    * - A 0.65 us limit cycle at 0.1 mA, ss, -20 C
@@ -1204,13 +1204,14 @@ across one at ss, -20 C, EN low, 5.5 V), and its timer could expire before
 a VIN ramp had brought the core up. The second cut tied those nodes to
 VSSH while disabled, which held every device within 3.14 V at DC, and
 replaced the timer by a comparator window with latches. Its DC operating
-point was then not unique, and the assembled pre-regulator did not
-converge: with the precharge section removed from a copy, the same
-operating point converged at once. The cell in the repository keeps the
-second cut's core, start-up and holds and ends in a light RC (about
-300 kOhm and 1 pF). VREFP is then not filtered inside the band, and the
-plan's 0.1 uV/rtHz above 1 kHz is not met; the noise bench holds the
-result at OUT.
+point was then not unique. Beside the amplifier and the pass pair (with
+ideal VSSH, VCN and enables) the first cut's operating point converged only
+once its precharge section was removed from a copy, and the second cut's
+failed the same way. The cell in the repository keeps the second cut's
+core, start-up and holds and ends in a light RC (about 300 kOhm and 1 pF).
+VREFP is then not filtered inside the band, and the plan's 0.1 uV/rtHz
+above 1 kHz is not met. Whether the noise row at OUT still holds is for the
+variant's noise bench, which does not run yet.
 
 2.37 Floating rail VSSH
 -----------------------
@@ -1309,31 +1310,33 @@ stepping, then ngspice's transient fallback.
      - Failed; converged with the precharge section removed from a copy.
        The second cut's latch window failed the same way
    * - Every block as a cell
-     - Failed with EN high at every VIN tried. The 200 us transient
+     - Failed with EN high at VIN 3.0 and 4.2 V, the values tried to the
+       end, and with EN low at 5.5 V. The 200 us transient
        fallback took 4 minutes 40 seconds of CPU and ended with VSSH at
        2.8 V, VCN at 0.9 V and VREFP at 0 at VIN 4.2 V
 
 The fallback powers the circuit up in one step with EN high, so its end
-state also suggests a false state of the assembled pre-regulator at power-up
-(VSSH near 2.8 V holding VCN and the reference's cascodes off); that was not
-examined further. The rail is the block that the others cannot converge
-against. Its sink
+state also suggests a false state of the assembled pre-regulator at
+power-up (VSSH near 2.8 V holding VCN and the reference's cascodes off);
+that was not examined further.
+
+The rail is the block that the others cannot converge against. Its sink
 followed the drop, so it had a second state with VSSH near VIN and every
-branch off, which the level shifter's presence let Newton find (VSSH 3.87 V,
-VCN 0.01 V at VIN 4.2 V in a deck of the two alone). About 20 MOhm from
+branch off, which the level shifter's presence let Newton find (VSSH 3.87
+V, VCN 0.01 V at VIN 4.2 V in a deck of the two alone). About 20 MOhm from
 VSSH to VSS removed that state in the two-block deck, and the assembled
-deck still failed. A rail with a resistor sink and VCN fed from VIN through
-10 MOhm converged with EN low but not with EN high. With nodesets on every
-node of the variant, taken from the converged deck with fixed VSSH and VCN,
-that rail converged at the same VIN (4.2 V: VPRE 3.031 V, OUT 1.50154 V),
-but not at 3.0 or 5.5 V, nor with nodesets on the pre-regulator's nodes
-alone. The macro's nodes are extracted in the sign-off runs, so such a list
-could not be carried into the benches. The kept rail with VCN fed from VIN
-and without its npn13G2 clamp did not converge either, and its fallback
-stopped on a time step at the reference's Q1 or ended with VSSH at 1.46 V
-at VIN 3.3 V. The runs of
-signoff/pigra_wide.toml therefore end in the fallback's state, which is not
-a result, and make signoff leaves that configuration out.
+deck still failed. A rail with a resistor sink and VCN fed from VIN
+through 10 MOhm converged with EN low but not with EN high. With nodesets
+on every node of the variant, taken from the converged deck with fixed
+VSSH and VCN, that rail converged at the same VIN (4.2 V: VPRE 3.031 V,
+OUT 1.50154 V), but not at 5.5 V (3.0 V was not run to the end), nor with
+nodesets on the pre-regulator's nodes alone. The macro's nodes are
+extracted in the sign-off runs, so such a list could not be carried into
+the benches. The kept rail with VCN fed from VIN and without its npn13G2
+clamp did not converge either, and its fallback stopped on a time step at
+the reference's Q1 or ended with VSSH at 1.46 V at VIN 3.3 V. The runs of
+signoff/pigra_wide.toml therefore end in the fallback's state, which is
+not a result, and make signoff leaves that configuration out.
 
 2.40 The macro's level shifter on a fast VPRE ramp
 --------------------------------------------------

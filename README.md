@@ -240,9 +240,10 @@ start pulls it back. On a load release from 5 to 0.1 mA with 100 ns edges the ou
 
 At ff with wcs passives, 3.6 V and -20 C the 0.1 mA enable still shows the dead band of
 doc/design_notes.rst (section 2.18): OUT leaves it near 27 us with a spike, which peaked at 1.500 to
-1.525 V over the nominal run and six mismatch samples with the circuits of commit 1536d72 (`signoff sim` of the start-up
-bench), against 1.559 to 1.578 V on commit 048242f, where one sample stopped ngspice at the EN edge (section
-2.34 gives both causes). `make crossings` runs that case beside the crossings.
+1.525 V over the nominal run and six mismatch samples with the circuits of commit 1536d72 (`signoff
+sim` of the start-up bench), against 1.559 to 1.578 V on commit 048242f, where one sample stopped
+ngspice at the EN edge (section 2.34 gives both causes). `make crossings` runs that case beside the
+crossings.
 
 `make crossings` (doc/design_notes.rst, section 3) was run on commit 7cbf898 with every block drawn, at
 the four crossings and the MOS skews sf and fs at 3.0 V and both temperature ends. Every row was met
