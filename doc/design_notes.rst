@@ -1332,9 +1332,14 @@ VSSH and VCN, that rail converged at the same VIN (4.2 V: VPRE 3.031 V,
 OUT 1.50154 V), but not at 5.5 V (3.0 V was not run to the end), nor with
 nodesets on the pre-regulator's nodes alone. The macro's nodes are
 extracted in the sign-off runs, so such a list could not be carried into
-the benches. The kept rail with VCN fed from VIN and without its npn13G2
-clamp did not converge either, and its fallback stopped on a time step at
-the reference's Q1 or ended with VSSH at 1.46 V at VIN 3.3 V. The runs of
+the benches. The kept rail with VCN fed from VIN through 10 MOhm and
+without its npn13G2 clamp did not converge by Newton either. In a fresh
+ngspice run for each VIN, the 200 us fallback then reached the right state
+at 3.3 V (VPRE 3.028 V, VSSH 0.403 V, OUT 1.50165 V, 28 s for the run) and at
+5.5 V (VPRE 3.035 V, VSSH 2.507 V), and stopped on a time step at the
+reference's Q1 at 3.0 and 4.2 V. After a failed VIN in the same run it
+ended with VSSH at 1.46 V at 3.3 V. That rail is not in the repository:
+its VCN, fed through 10 MOhm, was not checked in transients. The runs of
 signoff/pigra_wide.toml therefore end in the fallback's state, which is
 not a result, and make signoff leaves that configuration out.
 
