@@ -342,10 +342,10 @@ parameters.
 
 pigra_wide runs the unchanged macro from an internal rail VPRE of 3.0 V, made from VIN of 3.0 to 5.5 V
 by a pre-regulator with its own reference, pigra_prereg. Above about 3.1 V of VIN the two supply
-rejections add; between 3.0 and 3.1 V the pre-regulator is in dropout and VPRE follows VIN less at most
-100 mV at 5.2 mA. The kit has no drain-extended device, so the VIN-side devices take their lowest gate
-level from a floating rail VSSH at VIN less about 3.0 V, and every stacked sg13_hv device is held to
-3.3 V at DC and 3.6 V in transients.
+rejections add; between 3.0 and 3.1 V the pre-regulator is in dropout and VPRE is designed to follow
+VIN less at most 100 mV at 5.2 mA. The kit has no drain-extended device, so the VIN-side devices take
+their lowest gate level from a floating rail VSSH at VIN less about 3.0 V. The rule for every stacked
+sg13_hv device is 3.3 V at DC and 3.6 V in transients.
 
 ```
 VIN ──┬────────────┬──────────────┬─────────────────┐
@@ -370,13 +370,12 @@ The variant has the macro's ports with VIN in place of VDDA.
 The variant is a first cut on transistors that does not run yet. Each of its blocks below was designed
 in an ngspice bench of its own on its schematic, with ideal stand-ins for the others, outside the
 repository's benches. Assembled, the pre-regulator finds no operating point with EN high: Newton, gmin
-and source stepping fail from VIN 3.0 to 5.5 V, and ngspice's transient fallback ends in a wrong state
-(VSSH 2.8 V, VREFP 0 at VIN 4.2 V). With ideal stand-ins for the level shifter and the reference
-(VREFP 1.208 V) and the rail as it was before its floor sink, the rest converged at every VIN, with VPRE
-2.987 V at 3.0 V and 3.020 V above and OUT at 1.50154 V at trim code 4 (doc/design_notes.rst, section
-2.39). No locked row of the variant has been
-measured, and signoff/pigra_wide.toml is left out of `make signoff`. The table below gives each block's
-state.
+and source stepping fail at VIN 3.0 and 4.2 V (the values run to the end), and ngspice's transient
+fallback ends in a wrong state (VSSH 2.8 V, VREFP 0 at VIN 4.2 V). With ideal stand-ins for the level
+shifter and the reference (VREFP 1.208 V) and the rail as it was before its floor sink, the rest
+converged at every VIN, with VPRE 2.987 V at 3.0 V and 3.020 V above and OUT at 1.50154 V at trim code
+4 (doc/design_notes.rst, section 2.39). No locked row of the variant has been measured, and
+signoff/pigra_wide.toml is left out of `make signoff`. The table below gives each block's state.
 
 | Cell | Contents | State |
 |---|---|---|
