@@ -72,7 +72,7 @@ The macro has the following ports.
    * - OUT
      - output
      - 1.5 V
-     - 0.1 to 5 mA into 100 pF
+     - 0.1 to 5 mA, resistive, into 100 pF
 
 With VDDD absent the level shifter resolves to off, so the macro stays
 disabled and OUT stays discharged.
@@ -151,6 +151,11 @@ corners combine them as the table in section 4.1 shows.
      -
      - 10 MHz
      - 10 MHz
+
+The load is resistive. A load that keeps drawing its current as OUT falls,
+such as a current sink, takes the npn13G2 Vce above 1.4 V when EN falls at
+5 mA and -20 C (failing). That case was simulated with every block
+extracted, outside the repository's benches, which load OUT with a resistor.
 
 4. Electrical characteristics
 =============================
@@ -293,7 +298,11 @@ so the runs at 47 and 220 pF give the step and not the margin.
 EN high starts the macro from the same state every time, because EN low holds
 the pass gate at VDDA and discharges OUT. The output is within 1% of its final
 value within the time that the start-up row gives, and it does not pass
-1.65 V on the way up, at enable or on a VDDA ramp with EN high.
+1.65 V on the way up at enable. Hold EN low until VDDA has settled: with EN
+high, VDDA ramps of 3 us or less and of 300 us or more take OUT above 1.65 V
+(failing), and the start-up bench's 10 us ramp kept it within 1.501 V. The
+10 us figure is from the sign-off run of section 4.2, and the other ramps
+were simulated with every block extracted, outside the repository's benches.
 
 pigra_ctrl passes en_req through two flip-flops, so en rises on the second
 rising clock edge after en_req is sampled high and falls the same way. ready

@@ -49,7 +49,7 @@ The macro has the following ports.
 | VSS | ground | 0 V | common ground and substrate |
 | EN | input | VDDD logic | high enables; low turns every branch off and discharges OUT |
 | TRIM0 to TRIM2 | input | VDDD logic | trim code; a set bit adds its segment to R2 and raises VOUT by about 4.5 mV per step |
-| OUT | output | 1.5 V | 0.1 to 5 mA into 100 pF |
+| OUT | output | 1.5 V | 0.1 to 5 mA, resistive, into 100 pF |
 
 ## 3. Results
 
@@ -232,11 +232,14 @@ have headroom. A soft start then lets the loop bring OUT up from near 0 V: a cur
 loop turns into an offset at OUT, fades as a 1/25 copy of the mirror current charges 4 pF. While the
 pair's Q2 carries less than about 3.6 uA, which a 1/8 copy of NB senses, a kick of up to 8 uA pulls D, so
 the second stage has current to pull G down while the pair is starved. In the sign-off run above the
-output rises to 1.5 V with no overshoot above 1.501 V, at enable and on a VDDA ramp with EN high, and is
-within 0.068 % of its final value 50 us after enable. The rise is not monotonic: G is released about
-1 us after enable, before VB's filtered copy has caught up, and OUT can bump to 0.8 V before the soft
-start pulls it back. On a load release from 5 to 0.1 mA with 100 ns edges the output rises to 1.93 to
-2.15 V (section 5.2), above the 1.65 V that start-up is held to; this is on the pending list.
+output rises to 1.5 V with no overshoot above 1.501 V, at enable and on the start-up bench's 10 us VDDA
+ramp with EN high, and is within 0.068 % of its final value 50 us after enable. Hold EN low until VDDA
+has settled: with EN high, VDDA ramps of 3 us or less and of 300 us or more take OUT above 1.65 V
+(failing). Those ramps were simulated with every block extracted, outside the repository's benches.
+The rise is not monotonic: G is released about 1 us after enable, before VB's filtered copy has caught
+up, and OUT can bump to 0.8 V before the soft start pulls it back. On a load release from 5 to 0.1 mA
+with 100 ns edges the output rises to 1.93 to 2.15 V (section 5.2), above the 1.65 V that start-up is
+held to; this is on the pending list.
 
 At ff with wcs passives, 3.6 V and -20 C the 0.1 mA enable still shows the dead band of
 doc/design_notes.rst (section 2.18): OUT leaves it near 27 us with a spike, which peaked at 1.500 to
@@ -365,7 +368,7 @@ The variant has the macro's ports with VIN in place of VDDA.
 | VSS | ground | 0 V | common ground and substrate |
 | EN | input | VDDD logic | high enables the pre-regulator and the macro; low turns both off and discharges VPRE and OUT |
 | TRIM0 to TRIM2 | input | VDDD logic | the macro's trim code |
-| OUT | output | 1.5 V | 0.1 to 5 mA into 100 pF |
+| OUT | output | 1.5 V | 0.1 to 5 mA, resistive, into 100 pF |
 
 The variant is a first cut on transistors that does not run yet. Each of its blocks below was designed
 in an ngspice bench of its own on its schematic, with ideal stand-ins for the others, outside the
