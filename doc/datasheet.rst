@@ -155,7 +155,9 @@ corners combine them as the table in section 4.1 shows.
 The load is resistive. A load that keeps drawing its current as OUT falls,
 such as a current sink, takes the npn13G2 Vce above 1.4 V when EN falls at
 5 mA and -20 C (failing). That case was simulated with every block
-extracted, outside the repository's benches, which load OUT with a resistor.
+extracted, outside the repository's benches. The benches load OUT with a
+resistor of 1.5 V over the load current, and the load-step bench of section
+4.4 adds a 4.9 mA current source to it while EN stays high.
 
 4. Electrical characteristics
 =============================

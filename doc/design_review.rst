@@ -557,8 +557,8 @@ signoff/pigra.toml and run at every corner unless the row names fewer.
      - None yet (design notes 2.38).
      - Open: signoff/pending (pigra_pre_ls)
    * - 61
-     - With EN high, VDDA ramps of 3 us or less or 300 us or more lift OUT
-       above 1.65 V. Current-sink loads lift Vce above 1.4 V as EN falls.
+     - With EN high, VDDA ramps of at most 3 or at least 300 us lift OUT
+       above 1.65 V. A 5 mA current sink lifts Vce above 1.4 V as EN falls.
      - Caveat
      - Stated in the datasheet.
      - not covered
